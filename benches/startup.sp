@@ -8,6 +8,7 @@
 * The DAC code is the mid code (32) from kit buffers. meas.bench_post startup prints
 * t_start_en_us, t_start_ramp_us and t_start_us, the worse of the two.
 .include spice/iselp.spice
+.include spice/iselp_bias.spice
 .include spice/iselp_core.spice
 .include spice/iselp_replica.spice
 .param ramp=0 t_en=1u t_boost=1u t_ramp=100u t_stop=110u

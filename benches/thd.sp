@@ -4,6 +4,7 @@
 * clocks), and the THD of the differential output is taken over two whole periods from t_win
 * (meas.bench_post thd).
 .include spice/iselp.spice
+.include spice/iselp_bias.spice
 .include spice/iselp_core.spice
 .include spice/iselp_replica.spice
 .include spice/iselp_cal_cosim.spice

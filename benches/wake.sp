@@ -9,6 +9,7 @@
 *              node's part of it (meas.bench_post wake)
 *   p_on_uw    vdda and vccd power, enabled and locked, over the last 2 us of the run
 .include spice/iselp.spice
+.include spice/iselp_bias.spice
 .include spice/iselp_core.spice
 .include spice/iselp_replica.spice
 .include spice/iselp_cal_cosim.spice

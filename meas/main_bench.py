@@ -22,7 +22,7 @@ import sys
 
 from . import MeasureError, bench_post, noise, wrdata
 
-CIRCUIT = ["spice/iselp.spice", "spice/iselp_core.spice", "spice/iselp_replica.spice"]
+CIRCUIT = ["spice/iselp.spice", "spice/iselp_bias.spice", "spice/iselp_core.spice", "spice/iselp_replica.spice"]
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                    r"no such (vector|command)|undefined parameter|unable to open|mismatched|failed to|"
                    r"is not a valid|too (few|many) parameters", re.I | re.M)
