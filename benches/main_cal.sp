@@ -6,7 +6,8 @@
 * replica and raises locked at about 25 us at every corner (the search counts clocks; the run
 * ends at 28 us). Prints t_lock_us (en to locked) and, at the end of the run, the
 * code and range_err that the logic holds, and the bias node and output offset that run 2 must
-* reproduce at the same code (the same mismatch draw).
+* reproduce at the same code (the same mismatch draw). trace.dat holds the replica's plates, the
+* comparator's clock and the decision the logic reads, for the traced search (meas.trace, WR-1).
 
 * input: steady at the common mode, through the fixture's 1 kohm per side
 vsrcn srcn 0 dc {vcm}
@@ -29,6 +30,7 @@ foreach b 5 4 3 2 1 0
 end
 let range_err = v(range_err)[n] gt vh / 2
 print code range_err
+wrdata trace.dat v(x1.rep_p, x1.rep_n) v(x1.cmp_clk) v(x1.cmp_l)
 * batch mode would run the .tran card again after this block
 quit
 .endc

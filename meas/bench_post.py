@@ -4,7 +4,7 @@ Run by signoff after a bench's deck (`post` in signoff/iselp.toml), in the proje
 the run's folder in $SIGNOFF_DIR:
 
     python3 -m meas.bench_post core     resp.dat -> fc_mhz f0_mhz q h0_db (the core at a fixed code)
-    python3 -m meas.bench_post wake     wake.dat -> t_wake_us
+    python3 -m meas.bench_post wake     wake.dat -> t_wake_us t_bias_us t_locked_us t_ready_us bias_err_lock_pct
     python3 -m meas.bench_post thd      thd.dat  -> thd_pct
     python3 -m meas.bench_post stab     tian_*.dat -> pm_<loop>_deg ugf_<loop>_mhz cmfb_pm_deg
     python3 -m meas.bench_post startup  start_en.dat start_ramp.dat -> t_start_en_us t_start_ramp_us t_start_us
@@ -17,6 +17,8 @@ import glob
 import os
 import re
 import sys
+
+import numpy as np
 
 from . import MeasureError, edges, loopgain, response, settle, thd, wrdata
 
@@ -32,21 +34,33 @@ def response_figures(folder):
     return {"fc_mhz": got["fc_hz"] / 1e6, "f0_mhz": got["f0_hz"] / 1e6, "q": got["q"], "h0_db": got["h0_db"]}
 
 
-# 1% of a tail unit's current on the `bias` node (gm/Id of the unit about 5.5 /V at tt)
-BIAS_BAND_V = 2e-3
-
-
 def wake_figures(folder):
-    """Warm wake from en's last rising edge: the differential output to within 1% of its final
-    value (t_wake_us), and the bias node to within 1% of a tail's current (t_bias_us), the
-    bias part of the wake (design review DR-7); the rest is the filter's settling."""
-    t, (out, en, bias) = wrdata.read(_path(folder, "wake.dat"), 3)
-    t0 = edges.edge(t, en, max(en) / 2, rising=True, which=-1)
-    if edges.crossings(t, en, max(en) / 2, rising=True).size < 2:
+    """Warm wake from en's last rising edge (design review DR-7, WR-5).
+
+    wake.dat holds the differential output, en, the current of a probe tail unit on the bias
+    node and locked. Figures, all from en's last rising edge:
+      t_wake_us          the differential output within 1% of its final value
+      t_bias_us          the tail current within 1% of its final value (the bias part of the wake)
+      t_locked_us        locked rising
+      t_ready_us         the later of the two: the bias within 1% with locked high
+      bias_err_lock_pct  the tail current's error against its final value as locked rises
+    """
+    t, (out, en, tail, locked) = wrdata.read(_path(folder, "wake.dat"), 4)
+    level = max(en) / 2
+    if edges.crossings(t, en, level, rising=True).size < 2:
         raise MeasureError("en rose only once: the record holds no wake after a power-down")
+    t0 = edges.edge(t, en, level, rising=True, which=-1)
     settled, final = settle.settling_time(t, out, t0, 0.01, final_window=1e-6)
-    biased, _ = settle.settling_time(t, bias, t0, final_window=1e-6, band=BIAS_BAND_V)
-    return {"t_wake_us": settled * 1e6, "wake_final_mv": final * 1e3, "t_bias_us": biased * 1e6}
+    biased, tail_final = settle.settling_time(t, tail, t0, 0.01, final_window=1e-6)
+    rises = edges.crossings(t, locked, level, rising=True)
+    rises = rises[rises > t0]
+    if rises.size == 0:
+        raise MeasureError("locked does not rise after the wake's en edge")
+    t_lock = float(rises[0])
+    err = 100 * (float(np.interp(t_lock, t, tail)) - tail_final) / tail_final
+    return {"t_wake_us": settled * 1e6, "wake_final_mv": final * 1e3, "t_bias_us": biased * 1e6,
+            "t_locked_us": (t_lock - t0) * 1e6, "t_ready_us": max(biased, t_lock - t0) * 1e6,
+            "bias_err_lock_pct": err}
 
 
 def thd_figures(folder):

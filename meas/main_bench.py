@@ -6,7 +6,8 @@ Icarus runs once per ngspice process, so the logic exists only in a run's first 
 mismatch sample that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, in $SIGNOFF_DIR):
 
   run 1  benches/main_cal.sp   the calibration transient with the logic in d_cosim:
-                               t_lock_us, code, range_err, and the bias node and output offset
+                               t_lock_us, code, range_err, the bias node and output offset, and
+                               the traced search (each decision against the plates, WR-1)
   run 2  benches/main_resp.sp  the logic's held-state model at that code: the code that reaches
                                the DAC, the same two nodes, .ac (resp.dat) and .noise
 
@@ -20,7 +21,7 @@ import re
 import subprocess
 import sys
 
-from . import MeasureError, bench_post, noise, wrdata
+from . import MeasureError, bench_post, noise, trace, wrdata
 
 CIRCUIT = ["spice/iselp.spice", "spice/iselp_bias.spice", "spice/iselp_core.spice", "spice/iselp_replica.spice"]
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -95,6 +96,8 @@ def main():
     cal = values(run("cal", compose(f"main run 1 at {corner}", "spice/iselp_cal_cosim.spice", "benches/main_cal.sp", root),
                      folder))
     t_lock, code, rerr, bias, offset = need(cal, ["t_lock_us", "code", "range_err", "held_bias_v", "held_offset_mv"], "run 1")
+    t, (plates, cmp_clk, cmp) = wrdata.read(os.path.join(folder, "trace.dat"), 3)
+    searched = trace.decisions(t, plates, cmp_clk, cmp, level=max(cmp_clk) / 2)
     params = f".param held_code={int(code)} held_rerr={int(rerr)}"
     resp = values(run("resp", compose(f"main run 2 at {corner}", "spice/iselp_cal_held.spice", "benches/main_resp.sp", root,
                                       params), folder))
@@ -102,22 +105,26 @@ def main():
     check_same_circuit((code, bias, offset), (code_dac, bias2, offset2))
     # codes left between the lock and the nearer end of the DAC's range (design review DR-6)
     figures = {"t_lock_us": t_lock, "code": code, "range_err": rerr, "spare_lsb": min(code, 63 - code)}
+    figures |= trace.figures(searched)
     figures |= bench_post.response_figures(folder)
     f, (density,) = wrdata.read(os.path.join(folder, "noise.dat"), 1)
     figures["vn_uvrms"] = noise.integrated_rms(f, density) * 1e6
     with open(os.path.join(folder, "noise_total.txt")) as stream:
         _, contributors = noise.shares(stream.read())
-    return figures, contributors
+    return figures, contributors, searched
 
 
 if __name__ == "__main__":
     try:
-        result, largest = main()
+        result, largest, searched = main()
     except (MeasureError, KeyError, OSError, subprocess.TimeoutExpired) as error:
         print(f"error: main: {error}", file=sys.stderr)
         sys.exit(1)
     for key, value in result.items():
         print(f"{key} = {value:.6g}")
+    print("traced search (each decision: time, plates, cmp, verdict):")
+    for fire, volts, decision, verdict in searched:
+        print(f"  {fire * 1e6:8.3f} us  {volts * 1e3:+9.3f} mV  cmp {decision}  {verdict}")
     print("largest noise contributors (share of the input-referred power, 1 kHz to 1 MHz):")
     for device, share in largest[:8]:
         print(f"  {100 * share:5.1f} %  {device}")

@@ -102,29 +102,57 @@ class Replica(Folder):
 
 
 class Wake(Folder):
-    def record(self, tau):
+    def record(self, tau, t_locked=3e-6, tau_bias=0.2e-6):
+        """A wake at 10 us: output settling with tau, the tail current with tau_bias from 1.2 uA
+        towards 1.0 uA, locked rising t_locked after en."""
         t = np.linspace(0, 20e-6, 20001)
         en = np.where((t > 1e-6) & (t < 8e-6) | (t > 10e-6), 1.8, 0.0)
         out = np.where(t < 10e-6, 0.0, 0.03 * (1 - np.exp(-np.maximum(t - 10e-6, 0) / tau)))
-        self.bias = np.where(t < 10e-6, 1.8, 1.0 + 0.8 * np.exp(-np.maximum(t - 10e-6, 0) / 0.2e-6))
+        self.tail = np.where(t < 10e-6, 0.0, 1e-6 + 0.2e-6 * np.exp(-np.maximum(t - 10e-6, 0) / tau_bias))
+        self.locked = np.where((t > 2e-6) & (t < 8e-6) | (t > 10e-6 + t_locked), 1.8, 0.0)
         return t, out, en
 
+    def figures(self, *args, **kwargs):
+        t, out, en = self.record(*args, **kwargs)
+        write_real(self.path("wake.dat"), t, out, en, self.tail, self.locked)
+        return bench_post.wake_figures(self.folder)
+
     def test_wake_counts_from_the_last_rising_edge(self):
-        t, out, en = self.record(0.5e-6)
-        write_real(self.path("wake.dat"), t, out, en, self.bias)
-        got = bench_post.wake_figures(self.folder)
+        got = self.figures(0.5e-6)
         self.assertAlmostEqual(got["t_wake_us"], 0.5 * np.log(100), delta=0.01)
-        self.assertAlmostEqual(got["t_bias_us"], 0.2 * np.log(400), delta=0.01)
+        # 1% of the final 1.0 uA: 0.2 uA * exp(-t / 0.2 us) = 0.01 uA
+        self.assertAlmostEqual(got["t_bias_us"], 0.2 * np.log(20), delta=0.01)
         self.assertAlmostEqual(got["wake_final_mv"], 30.0, delta=0.01)
+        self.assertAlmostEqual(got["t_locked_us"], 3.0, delta=0.01)
 
     def test_twice_the_time_constant(self):
-        t, out, en = self.record(1e-6)
-        write_real(self.path("wake.dat"), t, out, en, self.bias)
-        self.assertAlmostEqual(bench_post.wake_figures(self.folder)["t_wake_us"], np.log(100), delta=0.01)
+        self.assertAlmostEqual(self.figures(1e-6)["t_wake_us"], np.log(100), delta=0.01)
+
+    def test_ready_is_the_later_of_bias_and_locked(self):
+        # locked after the bias: ready when locked rises, with the bias already within 1%
+        late = self.figures(0.5e-6, t_locked=3e-6)
+        self.assertAlmostEqual(late["t_ready_us"], 3.0, delta=0.01)
+        self.assertLess(abs(late["bias_err_lock_pct"]), 0.1)
+        # locked before the bias: ready when the bias is within 1%, and the error at locked shows it
+        early = self.figures(0.5e-6, t_locked=0.2e-6, tau_bias=1e-6)
+        self.assertAlmostEqual(early["t_ready_us"], np.log(20), delta=0.01)
+        self.assertAlmostEqual(early["bias_err_lock_pct"], 20 * np.exp(-0.2), delta=0.05)
 
     def test_record_without_a_power_down_fails(self):
         t, out, _ = self.record(0.5e-6)
-        write_real(self.path("wake.dat"), t, out, np.where(t > 1e-6, 1.8, 0.0), self.bias)
+        write_real(self.path("wake.dat"), t, out, np.where(t > 1e-6, 1.8, 0.0), self.tail, self.locked)
+        with self.assertRaises(MeasureError):
+            bench_post.wake_figures(self.folder)
+
+    def test_record_without_locked_after_the_wake_fails(self):
+        t, out, en = self.record(0.5e-6)
+        write_real(self.path("wake.dat"), t, out, en, self.tail, np.where(t < 8e-6, 1.8, 0.0))
+        with self.assertRaises(MeasureError):
+            bench_post.wake_figures(self.folder)
+
+    def test_record_with_three_vectors_fails(self):
+        t, out, en = self.record(0.5e-6)
+        write_real(self.path("wake.dat"), t, out, en, self.tail)
         with self.assertRaises(MeasureError):
             bench_post.wake_figures(self.folder)
 

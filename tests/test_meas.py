@@ -8,7 +8,7 @@ import unittest
 
 import numpy as np
 
-from meas import MeasureError, loopgain, response, settle, thd, wrdata
+from meas import MeasureError, loopgain, response, settle, thd, trace, wrdata
 
 
 def biquad(f, f0, q, gain=1.0):
@@ -305,3 +305,48 @@ class Noise(unittest.TestCase):
         for text in ["", "inoise_total = 1e-4\n", "inoise_total = x\n", "no equals sign\n"]:
             with self.subTest(text=text), self.assertRaises(MeasureError):
                 noise.shares(text)
+
+
+class Trace(unittest.TestCase):
+    """meas.trace: decisions against the plates (design review WR-1)."""
+    t = np.linspace(0, 10e-6, 10001)
+
+    def record(self, plates_at_fire, answers):
+        """cmp_clk pulses of 0.5 us from 1, 3, 5 ... us; plates steady within each 2 us slot at the
+        given voltages; cmp settling to the given answers 0.1 us after each pulse starts."""
+        clk = np.zeros_like(self.t)
+        plates = np.zeros_like(self.t)
+        cmp = np.zeros_like(self.t)
+        for k, (volts, answer) in enumerate(zip(plates_at_fire, answers)):
+            start = 1e-6 + 2e-6 * k
+            clk[(self.t >= start) & (self.t < start + 0.5e-6)] = 1.8
+            plates[(self.t >= start - 1e-6) & (self.t < start + 1e-6)] = volts
+            cmp[(self.t >= start + 0.1e-6) & (self.t < start + 2e-6)] = 1.8 * answer
+        return self.t, plates, clk, cmp
+
+    def test_right_wrong_and_near(self):
+        rows = trace.decisions(*self.record([5e-3, -5e-3, 2e-3, 0.5e-3], [1, 1, 0, 0]), level=0.9)
+        self.assertEqual([row[3] for row in rows], ["right", "wrong", "wrong", "near"])
+        self.assertEqual([row[2] for row in rows], [1, 1, 0, 0])
+        self.assertAlmostEqual(rows[0][0] * 1e6, 1.0, delta=0.002)
+        self.assertAlmostEqual(rows[1][1] * 1e3, -5.0, delta=1e-6)
+        got = trace.figures(rows)
+        self.assertEqual((got["decisions"], got["wrong_decisions"]), (4, 2))
+        self.assertAlmostEqual(got["min_right_mv"], 5.0, delta=1e-6)
+
+    def test_sign_is_not_swapped(self):
+        # the same plates read the other way round: every verdict flips
+        rows = trace.decisions(*self.record([5e-3, -5e-3], [0, 0]), level=0.9)
+        self.assertEqual([row[3] for row in rows], ["wrong", "right"])
+
+    def test_smallest_right_margin_in_both_orders(self):
+        for volts in ([3e-3, -8e-3], [-8e-3, 3e-3]):
+            rows = trace.decisions(*self.record(volts, [int(v > 0) for v in volts]), level=0.9)
+            self.assertAlmostEqual(trace.figures(rows)["min_right_mv"], 3.0, delta=1e-6)
+
+    def test_no_pulse_or_an_open_pulse_fails(self):
+        t, plates, clk, cmp = self.record([5e-3], [1])
+        with self.assertRaises(MeasureError):
+            trace.decisions(t, plates, np.zeros_like(t), cmp, level=0.9)
+        with self.assertRaises(MeasureError):
+            trace.decisions(t, plates, np.where(t > 9e-6, 1.8, 0.0), cmp, level=0.9)
