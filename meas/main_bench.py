@@ -14,6 +14,11 @@ mismatch sample that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, in $SIGNO
 Run 2 is taken at the held code only if the DAC sees that code and the two nodes agree with run
 1's (the same circuit, the same mismatch draw); otherwise the bench fails (design review DR-13).
 It prints `name = value` lines for signoff, and exits non-zero when a run or a figure fails.
+
+Two settings serve the recorded make targets (docs/records.md), never CI: ISELP_LOGIC names
+another compiled model of the logic (a path under the project, such as the search with its
+settle window doubled), and ISELP_RESP_TEMP takes run 2 at another temperature (C), for the held
+code's drift.
 """
 
 import os
@@ -50,7 +55,10 @@ def compose(title, logic, bench, root, params=""):
     parts = [f"* {title}", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
     parts += [f'.include "{os.path.join(root, path)}"' for path in CIRCUIT]
     with open(os.path.join(root, logic)) as stream:
-        parts.append(stream.read().replace("$ROOT", root))
+        text = stream.read()
+    if os.environ.get("ISELP_LOGIC"):
+        text = text.replace("build/iselp_cal_cosim.vvp", os.environ["ISELP_LOGIC"])
+    parts.append(text.replace("$ROOT", root))
     parts += [f'.include "{os.path.join(root, "benches/fixture.spice")}"', params]
     with open(os.path.join(root, bench)) as stream:
         parts.append(stream.read())
@@ -79,13 +87,14 @@ def need(found, names, run_name):
     return [found[name] for name in names]
 
 
-def check_same_circuit(first, second):
-    """Fail unless run 2 reproduces run 1 at the held code (DR-13)."""
+def check_same_circuit(first, second, same_temperature=True):
+    """Fail unless run 2 reproduces run 1 at the held code (DR-13): the same code at the DAC, and,
+    at the same temperature, the same bias node and output offset."""
     code, bias, offset = first
     code_dac, bias2, offset2 = second
     if code_dac != code:
         raise MeasureError(f"the response would be taken at code {code_dac:g}, not at the held code {code:g}")
-    if abs(bias2 - bias) > BIAS_TOLERANCE_V or abs(offset2 - offset) > OFFSET_TOLERANCE_MV:
+    if same_temperature and (abs(bias2 - bias) > BIAS_TOLERANCE_V or abs(offset2 - offset) > OFFSET_TOLERANCE_MV):
         raise MeasureError(f"run 2 is not run 1's circuit at the held code: bias {bias2:.4f} V against {bias:.4f} V, "
                            f"offset {offset2:.3f} mV against {offset:.3f} mV")
 
@@ -99,10 +108,12 @@ def main():
     t, (plates, cmp_clk, cmp) = wrdata.read(os.path.join(folder, "trace.dat"), 3)
     searched = trace.decisions(t, plates, cmp_clk, cmp, level=max(cmp_clk) / 2)
     params = f".param held_code={int(code)} held_rerr={int(rerr)}"
+    if os.environ.get("ISELP_RESP_TEMP"):
+        params += f"\n.temp {float(os.environ['ISELP_RESP_TEMP']):g}"
     resp = values(run("resp", compose(f"main run 2 at {corner}", "spice/iselp_cal_held.spice", "benches/main_resp.sp", root,
                                       params), folder))
     code_dac, bias2, offset2 = need(resp, ["code_dac", "resp_bias_v", "resp_offset_mv"], "run 2")
-    check_same_circuit((code, bias, offset), (code_dac, bias2, offset2))
+    check_same_circuit((code, bias, offset), (code_dac, bias2, offset2), not os.environ.get("ISELP_RESP_TEMP"))
     # codes left between the lock and the nearer end of the DAC's range (design review DR-6)
     figures = {"t_lock_us": t_lock, "code": code, "range_err": rerr, "spare_lsb": min(code, 63 - code)}
     figures |= trace.figures(searched)

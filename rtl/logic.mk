@@ -18,3 +18,9 @@ build/iselp_cal_cosim.vvp: benches/cosim/iselp_cal_cosim.sv rtl/iselp_cal.sv
 
 logic-test:
 	$(PYTHON) -m unittest tests.test_logic -v
+
+# For the recorded run of the design review's DR-7 (docs/records.md): the search with its settle
+# window doubled (64 clocks, 4 us), run by main through ISELP_LOGIC.
+build/iselp_cal_cosim_settle2x.vvp: benches/cosim/iselp_cal_cosim.sv rtl/iselp_cal.sv
+	@mkdir -p build
+	$(IVERILOG) $(IVFLAGS) -D'ISELP_CAL_PARAMS=.SETTLE_CLKS(64)' -s iselp_cal_cosim -o $@ $^ $(KIT_VERILOG_LIBS)

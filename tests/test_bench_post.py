@@ -268,3 +268,9 @@ class MainBench(unittest.TestCase):
         for second in [(31, 0.9735, 0.2), (33, 0.9735, 0.2), (32, 1.8, 0.2), (32, 0.9735, 1.2), (32, 0.9735, -0.4)]:
             with self.subTest(second=second), self.assertRaises(MeasureError):
                 main_bench.check_same_circuit((32, 0.9735, 0.2), second)
+
+    def test_another_temperature_checks_the_code_only(self):
+        from meas import main_bench
+        main_bench.check_same_circuit((32, 0.9735, 0.2), (32, 0.9, 3.0), same_temperature=False)
+        with self.assertRaises(MeasureError):
+            main_bench.check_same_circuit((32, 0.9735, 0.2), (31, 0.9735, 0.2), same_temperature=False)

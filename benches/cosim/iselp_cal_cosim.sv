@@ -18,7 +18,11 @@ module iselp_cal_cosim (
   wire [5:0] code;
   wire boost, pol, rep_en, rep_rst, rep_pre, rep_chop, cmp_clk, locked, range_err;
 
-  iselp_cal u_cal (
+  // ISELP_CAL_PARAMS: parameter overrides for a recorded run (rtl/logic.mk), empty otherwise
+`ifndef ISELP_CAL_PARAMS
+`define ISELP_CAL_PARAMS
+`endif
+  iselp_cal #(`ISELP_CAL_PARAMS) u_cal (
       .clk(din[4]), .rst_n(din[3]), .en(din[2]), .cal(din[1]), .cmp(din[0]),
       .code, .boost, .pol, .rep_en, .rep_rst, .rep_pre, .rep_chop, .cmp_clk, .locked, .range_err
   );
