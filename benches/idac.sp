@@ -1,6 +1,6 @@
 ISELP idac bench: bias + idac + the bias-node load of the level above
-* The DUT: bias feeds the idac's master (iref); the idac sinks Iu*(64 + code) from node `bias`,
-* which carries the level above's PMOS master (2 tail units, diode) and 24 tail-unit gates whose
+* The DUT: bias feeds the idac's master (iref); the idac sinks Iu*(50 + code) from node `bias`,
+* which carries the level above's PMOS master (3 tail units, diode) and 24 tail-unit gates whose
 * drains sit at a 0.9 V bench node, and the top level's power-down pull-up on `bias`.
 * Bench signals reach the DUT through 1 kohm with 1 ns edges. Separate supplies measure bias,
 * idac and load currents. A second copy (suffix r) starts from a 100 us supply ramp with en high.
@@ -58,9 +58,10 @@ Vdac bias ibias 0
 Cwi iref 0 50f
 Cwb bias 0 200f
 
-* load: PMOS master (2 tail units, diode), 1 measured tail unit, 23 more tail units, PD pull-up
+* load: PMOS master (3 tail units, diode), 1 measured tail unit, 23 more tail units, PD pull-up
 XMm1 bias bias vddl vddl sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMm2 bias bias vddl vddl sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMm3 bias bias vddl vddl sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMt1 tm bias vddl vddl sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtn tn bias vddl vddl sky130_fd_pr__pfet_01v8_lvt W=46 L=8 nf=23 ad=6.67 as=7.25 pd=58.38 ps=64.96
 XMpu bias en vddl vddl sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -83,6 +84,7 @@ Cwir irefr 0 50f
 Cwbr biasr 0 200f
 XMr1 biasr biasr vddr vddr sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMr2 biasr biasr vddr vddr sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr3 biasr biasr vddr vddr sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrt tmr biasr vddr vddr sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrn tnr biasr vddr vddr sky130_fd_pr__pfet_01v8_lvt W=46 L=8 nf=23 ad=6.67 as=7.25 pd=58.38 ps=64.96
 XMrpu biasr enr vddr vddr sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -137,6 +139,7 @@ let idac63_ua = i63_a*1e6
 let lsb = (i63_a - i0_a)/63
 let iu_na = lsb*1e9
 let n0_units = i0_a/lsb
+let span = i63_a/i0_a
 let dnl_0_1_lsb = (i1_a - i0_a)/lsb - 1
 let dnl_1_2_lsb = (i2_a - i1_a)/lsb - 1
 let dnl_3_4_lsb = (i4_a - i3_a)/lsb - 1
@@ -204,7 +207,8 @@ if ermax > 0.01
 end
 meas tran virefr_v find v(irefr) at=109.8u
 
-print ipd_na ibias_cell_ua idac0_ua idac32_ua idac63_ua iu_na n0_units
+let ichain32_ua = ibias_cell_ua + idac32_ua
+print ipd_na ibias_cell_ua idac0_ua idac32_ua idac63_ua ichain32_ua iu_na n0_units span
 print dnl_0_1_lsb dnl_1_2_lsb dnl_3_4_lsb dnl_7_8_lsb dnl_15_16_lsb dnl_31_32_lsb dnl_47_48_lsb dnl_max_lsb
 print t_start_us t_settle_us t_settle16_us t_ramp_us boost_overshoot
 * common gate: admittance at 100 kHz at the enabled operating point (code 32); the operating point
@@ -220,8 +224,9 @@ ac lin 1 100k 100k
 let y = 1/v(iref)
 let cgate_pf = imag(y)/(2*pi*100e3)*1e12
 let gcg = real(y)
-* gm/Id of a unit finger: the master (20 unit fingers) carries 20 Iu
-let gmid_unit_per_v = gcg/(20*tran1.lsb)
+* gm/Id of a unit: the master (16 units, diode) carries 16 Iu; every unit shares its gate, so this is
+* every unit's gm/Id at every code
+let gmid_unit_per_v = gcg/(16*tran1.lsb)
 
 print cgate_pf gmid_unit_per_v
 

@@ -39,6 +39,9 @@ xbch  en boost b5 b4 b3 b2 b1 b0 bias vdda 0 iselp_bias
 xcore vinp vinn voutp voutn vcm bias en vdda 0 iselp_core
 * the replica's tails load `bias` too; it is off (its en low), as it is outside a search
 xrep  vcm vcm vcm vcm vcm bias 0 0 0 0 rep_p rep_n vdda 0 iselp_replica
+* a probe tail unit (the current every tail carries), its drain at a fixed 0.9 V
+xmtp tp bias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vtp tp 0 0.9
 cpgap voutp 0 100f
 cpgan voutn 0 100f
 
@@ -52,6 +55,17 @@ cpgan voutn 0 100f
 set num_threads=1
 run
 wrdata start_en.dat -i(vdda) v(en)
+* the tail current from en (t_en = 1 us) to within 1% of its final value (at 109.9 us); 0 if it never
+* leaves the band after en
+meas tran itp_fin find i(vtp) at=109.9u
+let etp = abs(i(vtp)/itp_fin - 1)
+meas tran etp_max max etp from=1u to=109.9u
+let t_tail_us = 0
+if etp_max > 0.01
+  meas tran ttp when etp=0.01 cross=last from=1u to=109.9u
+  let t_tail_us = (ttp - 1u)*1e6
+end
+print t_tail_us
 alterparam ramp=1
 reset
 run
