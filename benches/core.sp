@@ -1,18 +1,29 @@
-ISELP core: differential response at the mid code (fc, f0, Q, H0) and supply current
+ISELP core: differential response at the mid code (fc, f0, Q, H0), supply current and noise
 * iselp_core at a fixed bias: the mid code (I_dac = 1.54 uA) into a PMOS master of two tail units,
 * diode-connected at `bias`. Inputs through 1 kohm per side; outputs loaded by the PGA (100 fF a side).
 * DR-1/DR-2 of the design review: Q = 0.707 +- 1%, fc near 1 MHz at the mid code.
+* DR-3: .noise from the differential source, 1 kHz to 1 MHz, input-referred (an estimate from
+* .noise): noise.dat (density) and noise_total.txt (each device's integrated rms, ngspice's
+* noise2 plot) for meas.noise; the deck prints vn_uvrms, integrated here by trapezoids in log f
+* as meas.noise.integrated_rms does, and the shares of the main groups (npct_<group>, % of the
+* input-referred power).
 .include spice/iselp_core.spice
 
 * supplies: the bench and bias master on vdd, the core on its own source so its current is seen
+* (iq_core_ua enabled, ipd_core_na in power-down)
 Vdd vdd 0 {vdd}
 Vcore vdda 0 {vdd}
 Vcm vcm 0 {vcm}
-* en: high for the response (dc); in the transient a real edge (2 ns) at 0.5 us from power-down
-Ven en 0 dc {vdd} pwl(0 0 0.5u 0 0.502u {vdd})
+* en: high for the response (dc); in the transient a real edge (2 ns) at 0.5 us from power-down,
+* and down again (2 ns) at 14 us for the power-down current
+Ven en 0 dc {vdd} pwl(0 0 0.5u 0 0.502u {vdd} 14u {vdd} 14.002u 0)
 
-* bias master: two tail units, diode-connected; bench sink of 1.54 uA (mid code)
-Ib bias 0 1.54u
+* bias master: two tail units, diode-connected; bench sink of 1.54 uA (mid code). In power-down
+* (from 14 us) the sink stops and the top level's pull-up (here a bench switch) takes bias to vdd
+Ib bias 0 dc 1.54u pwl(0 1.54u 14u 1.54u 14.002u 0)
+Vpd pdc 0 dc 0 pwl(0 0 14u 0 14.002u 1)
+Spu vdd bias pdc 0 swpu
+.model swpu sw vt=0.5 vh=0 ron=1k roff=1e12
 XMB0 bias bias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB1 bias bias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -31,9 +42,12 @@ Cln voutn 0 100f
 
 .control
 set num_threads=1
-* idle current: transient from power-down through enable, averaged once settled
-tran 10n 12u
+* idle current: transient from power-down through enable, averaged once settled; then power-down
+tran 10n 20u
 meas tran iavg avg i(Vcore) from=8u to=12u
+meas tran ipd avg i(Vcore) from=18u to=20u
+let ipd_core_na = -ipd*1e9
+print ipd_core_na
 let iq_core_ua = -iavg*1e6
 meas tran vocm avg v(voutp) from=8u to=12u
 meas tran v1cm avg v(xdut.x1.v1p) from=8u to=12u
@@ -43,5 +57,38 @@ print iq_core_ua vout_cm_v v1_cm_v
 * response (the operating point with en high), for meas.bench_post core: fc_mhz f0_mhz q h0_db
 ac dec 100 10k 100meg
 wrdata resp.dat v(voutp, voutn) v(sp, sn)
+* input-referred noise, 1 kHz to 1 MHz
+noise v(voutp, voutn) Vdif dec 20 1k 1meg 1
+setplot noise1
+wrdata noise.dat inoise_spectrum
+let nf = length(frequency)
+let lf = ln(frequency)
+let pw = inoise_spectrum^2*frequency
+let trap = (pw[1,nf-1] + pw[0,nf-2])*(lf[1,nf-1] - lf[0,nf-2])/2
+let vn_uvrms = sqrt(mean(trap)*(nf-1))*1e6
+print vn_uvrms
+setplot noise2
+print all > noise_total.txt
+* shares of the input-referred power by group (integrated rms of each device, squared)
+let vt2 = inoise_total^2
+let npct_src = 100*(inoise_total_rsp^2 + inoise_total_rsn^2)/vt2
+foreach o xota1 xota2
+  let gp = 0
+  foreach d xma1 xma2 xmb1 xmb2 xmpf0p xmpf1p xmpf2p xmpf0n xmpf1n xmpf2n xmpcp xmpcn xmpkp xmpkn
+    let gp = gp + "inoise_total.m.xdut.x1.{$o}.{$d}.msky130_fd_pr__pfet_01v8_lvt"^2
+  end
+  let gpair = 0
+  foreach d xma1 xma2 xmb1 xmb2
+    let gpair = gpair + "inoise_total.m.xdut.x1.{$o}.{$d}.msky130_fd_pr__pfet_01v8_lvt"^2
+  end
+  let gn = 0
+  foreach d xmndp xmndn xmnop xmnon xmnjp xmnjn xmnkp xmnkn
+    let gn = gn + "inoise_total.m.xdut.x1.{$o}.{$d}.msky130_fd_pr__nfet_01v8_lvt"^2
+  end
+  let npct_{$o}_pairs = 100*gpair/vt2
+  let npct_{$o}_pmos_rest = 100*(gp - gpair)/vt2
+  let npct_{$o}_nmirror = 100*gn/vt2
+end
+print npct_src npct_xota1_pairs npct_xota1_nmirror npct_xota1_pmos_rest npct_xota2_pairs npct_xota2_nmirror npct_xota2_pmos_rest
 .endc
 .end

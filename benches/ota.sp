@@ -1,17 +1,20 @@
-ISELP ota: Gm per pair, A0, non-dominant pole, excess phase, DTMOS operating point, noise, current
+ISELP ota: Gm per pair, A0, mirror pole, excess phase, DTMOS operating point, noise, current
 * Block bench of one ota with its cmfb (the ota's real common-mode loop).
 * Bias: a PMOS master of two tail units, diode-connected at `bias`, fed by a bench sink of
-* 1.54 uA (mid code); 1.02 uA (code 0) and 2.03 uA (code 63) for the Gm span.
+* 1.54 uA (mid code); 1.02 uA (code 0) and 2.30 uA (the DAC's top) for the Gm span.
 * Inputs through 1 kohm a side: pair A driven differentially about vcm, pair B held at vcm.
 * XDUT: outputs held at vcm by 0 V probes (Vop, Von): the short-circuit output current gives Gm,
-*   its phase the excess phase and fp, the output admittance A0, and its noise the output noise.
+*   its phase the excess phase and the mirror pole fp (-45 deg), the output admittance A0, and
+*   its noise the output noise.
 * XCM: a second copy whose outputs are forced only differentially (+-150 mV a side) while their
 *   common mode floats on 2 x 150 fF and is held by the cmfb: the output common-mode error.
 * Figures: gm_a_us gm_b_us gm_a_c0_us gm_a_c63_us a0_db fp_mhz xphase_deg; per pair device
 *   (a1 a2 b1 b2) vsg_<d>_v id_<d>_na gmid_<d> (1/V, gate and well together) isw_<d>_na
-*   isw_<d>_pct; in_out_pa (pA/rtHz, differential output current) and vn_in_nv (nV/rtHz) at
-*   100 kHz with npct_<group> (share of the output noise power); iq_ua (ota), iq_cmfb_ua;
-*   cm0_err_mv and cm_err_mv (no swing, and worst over +-150 mV a side, from a slow transient).
+*   isw_<d>_pct; the mirror's nodes vdp_v (diode gate), vyp_v (output mirror's drain, under
+*   its cascode), vpp_v (output source node), vpair_sd_v (pair A's source-drain); in_out_pa
+*   (pA/rtHz, differential output current) and vn_in_nv (nV/rtHz) at 100 kHz with npct_<group>
+*   (share of the output noise power); iq_ua (ota), iq_cmfb_ua; cm0_err_mv and cm_err_mv (no
+*   swing, and worst over +-150 mV a side, from a slow transient).
 
 Vdd vdd 0 {vdd}
 Vota vdda 0 {vdd}
@@ -73,7 +76,7 @@ let cm0_err_mv = cm0*1e3
 let cm_err_mv = cmmax*1e3
 print iq_ua iq_cmfb_ua cm0_err_mv cm_err_mv
 
-* --- operating point of the four pair devices (DTMOS: gate and well on the input)
+* --- operating point of the four pair devices (DTMOS: gate and well on the input) and the mirror
 op
 let vsg_a1_v = v(xdut.sa) - v(ina_p)
 let vsg_a2_v = v(xdut.sa) - v(ina_n)
@@ -100,12 +103,16 @@ let isw_a1_pct = isw_a1_na/id_a1_na*100
 let isw_a2_pct = isw_a2_na/id_a2_na*100
 let isw_b1_pct = isw_b1_na/id_b1_na*100
 let isw_b2_pct = isw_b2_na/id_b2_na*100
-let vfold_v = v(xdut.fp)
+let vdp_v = v(xdut.dp)
+let vyp_v = v(xdut.yp)
+let vpp_v = v(xdut.pp)
+let vpair_sd_v = v(xdut.sa) - v(xdut.dp)
+let vcmc_v = v(cmc)
 print vsg_a1_v vsg_a2_v vsg_b1_v vsg_b2_v id_a1_na id_a2_na id_b1_na id_b2_na
 print gmid_a1 gmid_a2 gmid_b1 gmid_b2 isw_a1_na isw_a2_na isw_b1_na isw_b2_na
-print isw_a1_pct isw_a2_pct isw_b1_pct isw_b2_pct vfold_v
+print isw_a1_pct isw_a2_pct isw_b1_pct isw_b2_pct vdp_v vyp_v vpp_v vpair_sd_v vcmc_v
 
-* --- Gm of pair A, its excess phase and non-dominant pole
+* --- Gm of pair A, its excess phase and the mirror pole
 ac dec 40 100 1g
 let ida = v(np, nn)
 let gma = mag(ida)
@@ -149,34 +156,38 @@ print in_out_pa vn_in_nv
 let n_pair_a = "onoise.m.xdut.xma1.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xma2.msky130_fd_pr__pfet_01v8_lvt"^2
 let n_pair_b = "onoise.m.xdut.xmb1.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmb2.msky130_fd_pr__pfet_01v8_lvt"^2
 let n_tails = "onoise.m.xdut.xmta1.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmta2.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmtb1.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmtb2.msky130_fd_pr__pfet_01v8_lvt"^2
-let n_sinks = "onoise.m.xdut.xmnfp0.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xdut.xmnfp1.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xdut.xmnfp2.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xdut.xmnfp3.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xdut.xmnfp4.msky130_fd_pr__nfet_01v8"^2
-let n_sinks = n_sinks + "onoise.m.xdut.xmnfn0.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xdut.xmnfn1.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xdut.xmnfn2.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xdut.xmnfn3.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xdut.xmnfn4.msky130_fd_pr__nfet_01v8"^2
-let n_sink_r = "onoise_r.xdut.xrsp0.rbody"^2 + "onoise_r.xdut.xrsp0.rhead"^2 + "onoise_r.xdut.xrsp1.rbody"^2 + "onoise_r.xdut.xrsp1.rhead"^2 + "onoise_r.xdut.xrsn0.rbody"^2 + "onoise_r.xdut.xrsn0.rhead"^2 + "onoise_r.xdut.xrsn1.rbody"^2 + "onoise_r.xdut.xrsn1.rhead"^2
-let n_ctl = "onoise.m.xdut.xmncp.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xdut.xmncn.msky130_fd_pr__nfet_01v8"^2
-let n_casc_n = "onoise.m.xdut.xmnkp.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xdut.xmnkn.msky130_fd_pr__nfet_01v8"^2
-let n_src_p = "onoise.m.xdut.xmpup.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmpun.msky130_fd_pr__pfet_01v8_lvt"^2
-let n_casc_p = "onoise.m.xdut.xmpkp.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmpkn.msky130_fd_pr__pfet_01v8_lvt"^2
+let n_mirror = "onoise.m.xdut.xmndp.msky130_fd_pr__nfet_01v8_lvt"^2 + "onoise.m.xdut.xmndn.msky130_fd_pr__nfet_01v8_lvt"^2 + "onoise.m.xdut.xmnop.msky130_fd_pr__nfet_01v8_lvt"^2 + "onoise.m.xdut.xmnon.msky130_fd_pr__nfet_01v8_lvt"^2
+let n_mirror_casc = "onoise.m.xdut.xmnkp.msky130_fd_pr__nfet_01v8_lvt"^2 + "onoise.m.xdut.xmnkn.msky130_fd_pr__nfet_01v8_lvt"^2
+let n_mirror_res = 0
+foreach r xrdp xrdn xrop xron
+  let n_mirror_res = n_mirror_res + "onoise_r.xdut.{$r}.rbody"^2 + "onoise_r.xdut.{$r}.rhead"^2
+end
+let n_psrc = "onoise.m.xdut.xmpf0p.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmpf1p.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmpf2p.msky130_fd_pr__pfet_01v8_lvt"^2
+let n_psrc = n_psrc + "onoise.m.xdut.xmpf0n.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmpf1n.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmpf2n.msky130_fd_pr__pfet_01v8_lvt"^2
+let n_pctl = "onoise.m.xdut.xmpcp.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmpcn.msky130_fd_pr__pfet_01v8_lvt"^2
+let n_pcasc = "onoise.m.xdut.xmpkp.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmpkn.msky130_fd_pr__pfet_01v8_lvt"^2
 let n_rsrc = onoise_rap^2 + onoise_ran^2
 let npct_pair_a = 100*n_pair_a/nout
 let npct_pair_b = 100*n_pair_b/nout
 let npct_tails = 100*n_tails/nout
-let npct_sinks = 100*n_sinks/nout
-let npct_sink_res = 100*n_sink_r/nout
-let npct_ctl_sinks = 100*n_ctl/nout
-let npct_ncasc = 100*n_casc_n/nout
-let npct_psrc = 100*n_src_p/nout
-let npct_pcasc = 100*n_casc_p/nout
+let npct_mirror = 100*n_mirror/nout
+let npct_mirror_casc = 100*n_mirror_casc/nout
+let npct_mirror_res = 100*n_mirror_res/nout
+let npct_psrc = 100*n_psrc/nout
+let npct_pctl = 100*n_pctl/nout
+let npct_pcasc = 100*n_pcasc/nout
 let npct_rsource = 100*n_rsrc/nout
-print npct_pair_a npct_pair_b npct_tails npct_sinks npct_sink_res npct_ctl_sinks npct_ncasc npct_psrc npct_pcasc npct_rsource
+let npct_rest = 100 - npct_pair_a - npct_pair_b - npct_tails - npct_mirror - npct_mirror_casc - npct_mirror_res - npct_psrc - npct_pctl - npct_pcasc - npct_rsource
+print npct_pair_a npct_pair_b npct_tails npct_mirror npct_mirror_casc npct_mirror_res npct_psrc npct_pctl npct_pcasc npct_rsource npct_rest
 
-* --- Gm span: code 0 and code 63 of the DAC
+* --- Gm span: code 0 and the top code of the DAC
 alter Ib dc=1.02u
 ac dec 10 100 10k
 let gc0 = mag(v(np, nn))
 meas ac gmc0 find gc0 at=1k
 let gm_a_c0_us = gmc0*1e6
 print gm_a_c0_us
-alter Ib dc=2.03u
+alter Ib dc=2.30u
 ac dec 10 100 10k
 let gc63 = mag(v(np, nn))
 meas ac gmc63 find gc63 at=1k

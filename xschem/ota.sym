@@ -46,4 +46,4 @@ T {bias} -95 54 0 0 0.2 0.2 {}
 T {en} -95 94 0 0 0.2 0.2 {}
 T {vdda} 5 -136 0 0 0.2 0.2 {}
 T {vssa} 5 120 0 0 0.2 0.2 {}
-T {DTMOS folded-cascode Gm} -80 110 0 0 0.2 0.2 {}
+T {DTMOS symmetrical OTA} -80 110 0 0 0.2 0.2 {}
