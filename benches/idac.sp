@@ -1,13 +1,14 @@
 ISELP idac bench: bias + idac + the bias-node load of the level above
-* The DUT: bias feeds the idac's master (iref); the idac sinks Iu*(50 + code) from node `bias`,
-* which carries the level above's PMOS master (3 tail units, diode) and 24 tail-unit gates whose
-* drains sit at a 0.9 V bench node, and the top level's power-down pull-up on `bias`.
+* The DUT: bias feeds the idac's master (iref) and, while boost, the pull-up of its common gate (cg); the
+* idac sinks Iu*(44 + code) from node `bias` and bias sinks its CTAT offset ioff from the same node (probe Vct).
+* `bias` carries the level above's PMOS master (3 tail units, diode) and 24 tail-unit gates whose drains sit at
+* a 0.9 V bench node, and the top level's power-down pull-up on `bias`.
 * Bench signals reach the DUT through 1 kohm with 1 ns edges. Separate supplies measure bias,
 * idac and load currents. A second copy (suffix r) starts from a 100 us supply ramp with en high.
 *
 * Schedule of the main copy (code = b5..b0):
 *   0-2 us   en = 0 (power-down current)
-*   2 us     en rises, boost high 2-3 us, code 32; start-up to 1% of final (final at 19.8 us)
+*   2 us     en rises, boost high 2-4 us (the logic's 2 us pulse), code 32; start-up to 1% of final (final at 19.8 us)
 *   20 us    32 -> 31, 30 us 31 -> 32 (major carry, no boost), 40 us 32 -> 48 (16 LSB step)
 *   50 us on codes 0 1 2 3 4 7 8 15 16 31 32 47 48 63, 4 us each (63 until 110 us): DNL
 
@@ -25,7 +26,7 @@ Vl vddl 0 {vdd}
 * control: DC values are the enabled state at code 32 (used by the .ac after the transient)
 Ven en_s 0 dc {vdd} pwl(0 0 2u 0 '2u+tr' {vdd})
 Ren en_s en 1k
-Vbo bo_s 0 dc 0 pwl(0 0 2u 0 '2u+tr' {vdd} 3u {vdd} '3u+tr' 0)
+Vbo bo_s 0 dc 0 pwl(0 0 2u 0 '2u+tr' {vdd} 4u {vdd} '4u+tr' 0)
 Rbo bo_s boost 1k
 Vb5 b5_s 0 dc {vdd} pwl(0 {vdd} 20u {vdd} '20u+tr' 0 30u 0 '30u+tr' {vdd} 50u {vdd} '50u+tr' 0 90u 0 '90u+tr' {vdd})
 Vb4 b4_s 0 dc 0 pwl(0 0 20u 0 '20u+tr' {vdd} 30u {vdd} '30u+tr' 0 40u 0 '40u+tr' {vdd} 50u {vdd} '50u+tr' 0
@@ -50,12 +51,14 @@ Rb1 b1_s b1 1k
 Rb0 b0_s b0 1k
 
 * DUT
-xbias en boost iref vddb 0 bias
-xidac b5 b4 b3 b2 b1 b0 iref ibias en vddd 0 idac
-* DAC current probe (0 V) between the load's node `bias` and the idac output
+xbias en boost iref cg ioff vddb 0 bias
+xidac b5 b4 b3 b2 b1 b0 iref cg ibias en boost vddd 0 idac
+* DAC current probe (0 V) between the load's node `bias` and the idac output; CTAT offset probe
 Vdac bias ibias 0
-* estimated wire loads: iref local (50 fF), `bias` routed to 26 tails across the core (200 fF)
-Cwi iref 0 50f
+Vct bias ioff 0
+* estimated wire loads: iref and cg local (5 fF each), `bias` routed to 26 tails across the core (200 fF)
+Cwi iref 0 5f
+Cwg cg 0 5f
 Cwb bias 0 200f
 
 * load: PMOS master (3 tail units, diode), 1 measured tail unit, 23 more tail units, PD pull-up
@@ -78,9 +81,10 @@ Rr3 b3r 0 1k
 Rr2 b2r 0 1k
 Rr1 b1r 0 1k
 Rr0 b0r 0 1k
-xbiasr enr bor irefr vddr 0 bias
-xidacr b5r b4r b3r b2r b1r b0r irefr biasr enr vddr 0 idac
-Cwir irefr 0 50f
+xbiasr enr bor irefr cgr biasr vddr 0 bias
+xidacr b5r b4r b3r b2r b1r b0r irefr cgr biasr enr bor vddr 0 idac
+Cwir irefr 0 5f
+Cwgr cgr 0 5f
 Cwbr biasr 0 200f
 XMr1 biasr biasr vddr vddr sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMr2 biasr biasr vddr vddr sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -95,8 +99,9 @@ Vtnr tnr 0 pwl(0 0 100u 0.9)
 Vc vddc 0 {vdd}
 Rec vddc enc 1k
 Rbc boc 0 1k
-xbiasc enc boc irefc vddc 0 bias
-xidacc vddc vddc vddc vddc vddc vddc irefc ibiasc enc vddc 0 idac
+xbiasc enc boc irefc cgc ioffc vddc 0 bias
+xidacc vddc vddc vddc vddc vddc vddc irefc cgc ibiasc enc boc vddc 0 idac
+Vioc ioffc 0 0.9
 Vcomp ibiasc 0 1.0
 
 * AC probe of the common gate (zero in the transient)
@@ -104,7 +109,7 @@ Iac 0 iref dc 0 ac 1
 
 .control
 set num_threads=1
-save i(vtm) i(vdac) i(vb) i(vd) i(vtmr) v(iref) v(bias) v(irefr) v(irefc) i(vcomp)
+save i(vtm) i(vdac) i(vct) i(vb) i(vd) i(vtmr) v(iref) v(cg) v(bias) v(irefr) v(irefc) i(vcomp)
 tran 2n 110u 0 10n
 
 * power-down current of bias + idac (en = 0), from the transient
@@ -115,6 +120,9 @@ let ipd_na = -(ipd_b_a + ipd_d_a)*1e9
 * supply current of the bias cell (core + iref) enabled, and the common gate voltage
 meas tran ib_a avg i(vb) from=18u to=19.8u
 let ibias_cell_ua = -ib_a*1e6
+* the idac's own supply: the units of the bits at 0 are steered to vdda, so at code 32 it carries 31 Iu
+meas tran id_a avg i(vd) from=18u to=19.8u
+let idac_sup_ua = -id_a*1e6
 meas tran viref_v find v(iref) at=19.8u
 meas tran vbias_v find v(bias) at=19.8u
 
@@ -133,13 +141,17 @@ meas tran i32_a find i(vdac) at=93.8u
 meas tran i47_a find i(vdac) at=97.8u
 meas tran i48_a find i(vdac) at=101.8u
 meas tran i63_a find i(vdac) at=109.8u
+meas tran ict_a find i(vct) at=93.8u
+let ict_ua = ict_a*1e6
 let idac0_ua = i0_a*1e6
 let idac32_ua = i32_a*1e6
 let idac63_ua = i63_a*1e6
 let lsb = (i63_a - i0_a)/63
 let iu_na = lsb*1e9
 let n0_units = i0_a/lsb
-let span = i63_a/i0_a
+* the tails' current spans (ioff + I(63)) / (ioff + I(0)): in Gm, the DAC's span at this corner
+let n0eff_units = (i0_a + ict_a)/lsb
+let span = (i63_a + ict_a)/(i0_a + ict_a)
 let dnl_0_1_lsb = (i1_a - i0_a)/lsb - 1
 let dnl_1_2_lsb = (i2_a - i1_a)/lsb - 1
 let dnl_3_4_lsb = (i4_a - i3_a)/lsb - 1
@@ -192,8 +204,8 @@ let t_settle_us = ts1
 if ts2 > ts1
   let t_settle_us = ts2
 end
-* peak tail current during the boost, relative to final
-meas tran pk_a max i(vtm) from=2u to=6u
+* peak tail current after the boost, relative to final (the buffered master must hand over without a step)
+meas tran pk_a max i(vtm) from=4.1u to=19.8u
 let boost_overshoot = pk_a/fin0_a
 
 * supply-ramp start: time after the ramp ends (100 us) until within 1% of the final (109.8 us)
@@ -207,8 +219,9 @@ if ermax > 0.01
 end
 meas tran virefr_v find v(irefr) at=109.8u
 
-let ichain32_ua = ibias_cell_ua + idac32_ua
-print ipd_na ibias_cell_ua idac0_ua idac32_ua idac63_ua ichain32_ua iu_na n0_units span
+* the whole chain at code 32: bias cell, the idac's steered units, and the DAC and offset currents that the master sources
+let ichain32_ua = ibias_cell_ua + idac_sup_ua + idac32_ua + ict_ua
+print ipd_na ibias_cell_ua idac_sup_ua ict_ua idac0_ua idac32_ua idac63_ua ichain32_ua iu_na n0_units n0eff_units span
 print dnl_0_1_lsb dnl_1_2_lsb dnl_3_4_lsb dnl_7_8_lsb dnl_15_16_lsb dnl_31_32_lsb dnl_47_48_lsb dnl_max_lsb
 print t_start_us t_settle_us t_settle16_us t_ramp_us boost_overshoot
 * common gate: admittance at 100 kHz at the enabled operating point (code 32); the operating point
@@ -224,9 +237,9 @@ ac lin 1 100k 100k
 let y = 1/v(iref)
 let cgate_pf = imag(y)/(2*pi*100e3)*1e12
 let gcg = real(y)
-* gm/Id of a unit: the master (16 units, diode) carries 16 Iu; every unit shares its gate, so this is
-* every unit's gm/Id at every code
-let gmid_unit_per_v = gcg/(16*tran1.lsb)
+* gm/Id of a unit: the master (13 units, a diode while boost is low) carries 13 Iu; every unit shares its gate,
+* so this is every unit's gm/Id at every code
+let gmid_unit_per_v = gcg/(13*tran1.lsb)
 
 print cgate_pf gmid_unit_per_v
 

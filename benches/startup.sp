@@ -1,8 +1,10 @@
 * startup: the bias chain loaded by the real idac and every tail (core and replica), from en and
 * from a 100 us supply ramp
 *
-* Run 1: vdda steady, en rises at t_en with a boost pulse of 16 clocks (as the logic gives at a
-*        wake); the analog supply current settles to within 1% of its final value.
+* Run 1: vdda steady, en rises at t_en with a boost pulse of 2 us (32 clocks of the 16 MHz bench clock, the
+*        length the bias chain needs: while boost is high the idac's master is buffered, docs/blocks.md); the
+*        analog supply current settles to within 1% of its final value, and the deck prints t_tail_us, the
+*        time from en until a probe tail unit's current stays within 1% of its final value.
 * Run 2: vdda ramps from 0 in 100 us with en high (tied to the ramping supply through a kit
 *        buffer on it), boost low; the current settles within 1% after the ramp ends.
 * The DAC code is the mid code (32) from kit buffers. meas.bench_post startup prints
@@ -11,7 +13,7 @@
 .include spice/iselp_bias.spice
 .include spice/iselp_core.spice
 .include spice/iselp_replica.spice
-.param ramp=0 t_en=1u t_boost=1u t_ramp=100u t_stop=110u
+.param ramp=0 t_en=1u t_boost=2u t_ramp=100u t_stop=110u
 
 vdda vdda 0 pwl(0 {vdd*(1-ramp)} {t_ramp} {vdd})
 vdrv vdrv 0 {vdd}

@@ -43,12 +43,14 @@
 
 module iselp_cal #(
     parameter int CLK_HZ      = 16_000_000,             // bench clock
-    parameter int BOOST_CLKS  = CLK_HZ / 1_000_000,     // 1 us boost of the bias nodes (DR-7)
+    parameter int BOOST_CLKS  = 2 * CLK_HZ / 1_000_000, // 2 us: the bias chain's buffered master (DR-7)
     parameter int CM_CLKS     = 2 * CLK_HZ / 1_000_000, // 2 us bias and common-mode settling
     parameter int SETTLE_CLKS = 2 * CLK_HZ / 1_000_000, // 2 us after each code change (>= 5 tau at ss_cold)
     parameter int PRE_CLKS    = CLK_HZ / 2_000_000,     // 0.5 us precharge of C_R to +Vth
     parameter int INT_CLKS    = 16,                     // N: the lock condition is Gm/C_R = r/(N*Tclk)
-    parameter int WAKE_CLKS   = 4                       // warm wake: wait after the boost
+    parameter int WAKE_CLKS   = 44                      // warm wake: locked 4.9 us after en, once the
+                                                        // tails are within 1% at the slowest corner
+                                                        // (ss, -40 C: 4.8 us; WR-5)
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -10,10 +10,10 @@ localparam real TCLK  = 62.5;   // 16 MHz bench clock, ns
 localparam real T_CMP = 20.0;   // comparator decision time, ns
 
 // timing of one search in clocks, from the RTL's defaults
-localparam int BOOST = 16, CM = 32, SETTLE = 32, PRE = 8, NINT = 16;
+localparam int BOOST = 32, CM = 32, SETTLE = 32, PRE = 8, NINT = 16;
 localparam int TRIAL = SETTLE + PRE + NINT + 1;
 localparam int SEARCH = 2 + BOOST + CM + 6 * TRIAL + 1;  // en synchroniser .. locked
-localparam int WAKE = 2 + BOOST + 4 + 1;
+localparam int WAKE = 2 + BOOST + 44 + 1;
 
 logic clk = 1'b0, clk_run = 1'b1;
 logic rst_n, en, cal;  // unknown until power_on_reset drives them

@@ -1,5 +1,5 @@
 // A 40 ns en low pulse between clock edges (the MCU's shortest power-down): locked falls during
-// the pulse, then a warm wake runs (boost for 16 clocks) and locked rises again with the same
+// the pulse, then a warm wake runs (boost for BOOST clocks) and locked rises again with the same
 // code. Pulses land while locked (clock gated), during a warm wake, and during a cal search
 // (with cal still high the search runs again; with cal low the old code wakes).
 `timescale 1ns / 1ps
