@@ -2,7 +2,7 @@
 *
 * The bias of the mid code (a PMOS master of two tail units fed 1.54 uA by the bench, as in
 * benches/core.sp) drives both iselp_replica and iselp_core. The ladder gives the taps from
-* vref = 1.2 V; the comparator's input pair, idle, loads the plates. The replica's controls
+* vref = 1.2 V; the comparator, enabled and auto-zeroed in the precharge as in a search, loads the plates. The replica's controls
 * come from kit buffers on the bench's supply with the logic's timing: precharge (rst = pre = 1)
 * from 2.0 to 2.5 us, integrate (rst = pre = 0) for 16 clocks, the chop after 8, then rst = 1.
 * Prints (design review DR-1, DR-8, DR-11):
@@ -37,7 +37,7 @@ xdchp chp_s 0 0 vdrv vdrv chop sky130_fd_sc_hd__buf_1
 
 xlad  vref vdd 0 vs_p vs_n vth_p vth_n vdd 0 ladder
 xrep  vs_p vs_n vth_p vth_n vcm bias rst pre chop vdd rep_p rep_n vdd 0 iselp_replica
-xcmp  0 rep_p rep_n cmp_p cmp_n vdd 0 comparator
+xcmp  0 pre vdd rep_p rep_n vcm cmp_p cmp_n vdd 0 comparator
 
 * the core at the same bias, its input from a differential source through 1 kohm per side
 vsrcn srcn 0 dc {vcm}

@@ -40,6 +40,8 @@ xarst  reprst_l  vssa vssa vccd vccd rep_rst  sky130_fd_sc_hd__buf_1
 xapre  reppre_l  vssa vssa vccd vccd rep_pre  sky130_fd_sc_hd__buf_1
 xachp  repchop_l vssa vssa vccd vccd rep_chop sky130_fd_sc_hd__buf_1
 xacck  cmpclk_l  vssa vssa vccd vccd cmp_clk  sky130_fd_sc_hd__clkbuf_1
+* the comparator's auto-zero follows the precharge (az = rep_pre)
+xaaz   reppre_l  vssa vssa vccd vccd cmp_az   sky130_fd_sc_hd__buf_1
 * the analog enable follows the en pin directly
 xaen   en_l      vssa vssa vccd vccd en_a     sky130_fd_sc_hd__buf_1
 * the comparator's decision back to the logic
@@ -54,7 +56,7 @@ xcore  vinp vinn voutp voutn vcm bias en_a vdda vssa iselp_core
 * ---- calibration: ladder, replica integrator, comparator (on only while rep_en)
 xlad   vref rep_en pol vs_p vs_n vth_p vth_n vdda vssa ladder
 xrep   vs_p vs_n vth_p vth_n vcm bias rep_rst rep_pre rep_chop rep_en rep_p rep_n vdda vssa iselp_replica
-xcmp   cmp_clk rep_p rep_n cmp_p cmp_n vdda vssa comparator
+xcmp   cmp_clk cmp_az rep_en rep_p rep_n vcm cmp_p cmp_n vdda vssa comparator
 * estimated wire load: the ladder's taps to the replica (about 100 um each)
 cwvsp  vs_p  vssa 10f
 cwvsn  vs_n  vssa 10f

@@ -59,22 +59,28 @@ xto1n  o_n  outp s1  s1b  vdda vssa tgate
 xtpp   vth_p outp pre preb vdda vssa tgate
 xtpn   vth_n outn pre preb vdda vssa tgate
 
-* ---- C_R: cap_mim_m3_1, two antiparallel halves of equal units, so each plate sees the same
-* top/bottom mix. The lock condition is Gm_r / C_Reff = r / (N * Tclk) with r = 18, N = 16 and
-* Tclk = 62.5 ns, so C_Reff = 2 Gm / 18 MHz: about 0.97 pF at the code where the filter's cutoff
-* is 1 MHz (Gm = 8.7 uS a pair, tt). C_Reff holds the MIM, the comparator's input pair (about
-* 0.2 pF a side), the ota's outputs and the switches; the MIM is the rest, pre-compensated at
-* typical (main runs at tt: with 0.68 pF of MIM the ramp from +Vth crossed zero after 0.90 us at
-* code 32, so C_Reff was 0.85 pF; 0.97 pF needs 0.12 pF more; with 9.9 um units the lock came at
-* code 32, fc 0.978 MHz. With 10.0 um units a traced search still held code 32: the ramp crossed
-* zero between codes 33 and 34, and the comparator read code 33's +2.4 mV as crossed. With 10.1 um
-* units (0.210 pF) the replica bench predicts fc = 0.992 MHz at tt, but the search still held 32:
-* the comparator's decision near zero in this place (its kickback pulls the plates' common mode
-* to 0.36 V) is open (docs/failures.md).
-xcr1   outp outn sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1
-xcr2   outp outn sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1
-xcr3   outn outp sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1
-xcr4   outn outp sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1
+* ---- C_R: the filter's own MIM unit (cap_mim_m3_1 5.6 x 5.6 um, as C1 and C2 in iselp_core; design
+* review WR-2), so that the units' edge term moves C_R with C2 over the cap corners; two
+* antiparallel halves of equal counts, so each plate sees the same top/bottom mix. The lock is
+* Gm_r / C_Reff = r / (N * Tclk) (r = 18, N = 16, Tclk = 62.5 ns), so C_Reff = 2 Gm N Tclk / r,
+* about 0.97 pF at the code where the filter's cutoff is 1 MHz: the MIM plus the ota's outputs, the
+* switches and the comparator's inputs (1.6 fF a side). The count is set from the replica bench
+* (benches/replica.sp at tt: fc_pred_mhz, the cutoff that the lock gives, against the core's .ac at
+* the same code); the finer trim is the ladder's r.
+xcra0  outp outn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xcra1  outp outn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xcra2  outp outn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xcra3  outp outn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xcra4  outp outn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xcra5  outp outn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xcra6  outp outn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xcrb0  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xcrb1  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xcrb2  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xcrb3  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xcrb4  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xcrb5  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xcrb6  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 * estimated wire load: plates to the comparator and the switches (about 40 um of metal each)
 cwp    outp vssa 8f
 cwn    outn vssa 8f
