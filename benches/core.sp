@@ -7,6 +7,10 @@ ISELP core: differential response at the mid code (fc, f0, Q, H0), supply curren
 * noise2 plot) for meas.noise; the deck prints vn_uvrms, integrated here by trapezoids in log f
 * as meas.noise.integrated_rms does, and the shares of the main groups (npct_<group>, % of the
 * input-referred power).
+* Latch test (docs/failures.md, a false state with every filter node near vdda): a second core
+* (XLT, inputs at vcm through 1 kohm a side, PGA load) is enabled at 0.5 us with v1 and vout held
+* at its supply by bench clamps (1 kohm), released at 4 us; lt_vout_cm_err_mv and lt_v1_cm_err_mv
+* are the distance of each common mode from vcm at 10-12 us (limit of the plan: 20 mV).
 .include spice/iselp_core.spice
 
 * supplies: the bench and bias master on vdd, the core on its own source so its current is seen
@@ -40,6 +44,20 @@ XDUT vinp vinn voutp voutn vcm bias en vdda 0 iselp_core
 Clp voutp 0 100f
 Cln voutn 0 100f
 
+* latch test: second core on its own supply; clamps to its supply until 4 us
+Vlt vddl 0 {vdd}
+Rlsp vcm lvinp 1k
+Rlsn vcm lvinn 1k
+XLT lvinp lvinn lvoutp lvoutn vcm bias en vddl 0 iselp_core
+Cllp lvoutp 0 100f
+Clln lvoutn 0 100f
+Vclmp clmp 0 dc 1 pwl(0 1 4u 1 4.002u 0)
+Sl1 vddl lvoutp clmp 0 swcl
+Sl2 vddl lvoutn clmp 0 swcl
+Sl3 vddl xlt.x1.v1p clmp 0 swcl
+Sl4 vddl xlt.x1.v1n clmp 0 swcl
+.model swcl sw vt=0.5 vh=0 ron=1k roff=1e12
+
 .control
 set num_threads=1
 * idle current: transient from power-down through enable, averaged once settled; then power-down
@@ -54,6 +72,16 @@ meas tran v1cm avg v(xdut.x1.v1p) from=8u to=12u
 let vout_cm_v = vocm
 let v1_cm_v = v1cm
 print iq_core_ua vout_cm_v v1_cm_v
+* latch test: both common modes back at vcm once the clamps are released
+meas tran lt_vocm avg v(lvoutp) from=10u to=12u
+meas tran lt_vocmn avg v(lvoutn) from=10u to=12u
+meas tran lt_v1cm avg v(xlt.x1.v1p) from=10u to=12u
+meas tran lt_v1cmn avg v(xlt.x1.v1n) from=10u to=12u
+meas tran lt_vhi max v(lvoutp) from=1u to=4u
+let lt_clamped_v = lt_vhi
+let lt_vout_cm_err_mv = abs((lt_vocm + lt_vocmn)/2 - v(vcm)[0])*1e3
+let lt_v1_cm_err_mv = abs((lt_v1cm + lt_v1cmn)/2 - v(vcm)[0])*1e3
+print lt_clamped_v lt_vout_cm_err_mv lt_v1_cm_err_mv
 * response (the operating point with en high), for meas.bench_post core: fc_mhz f0_mhz q h0_db
 ac dec 100 10k 100meg
 wrdata resp.dat v(voutp, voutn) v(sp, sn)
@@ -74,7 +102,7 @@ let vt2 = inoise_total^2
 let npct_src = 100*(inoise_total_rsp^2 + inoise_total_rsn^2)/vt2
 foreach o xota1 xota2
   let gp = 0
-  foreach d xma1 xma2 xmb1 xmb2 xmpf0p xmpf1p xmpf2p xmpf0n xmpf1n xmpf2n xmpcp xmpcn xmpkp xmpkn
+  foreach d xma1 xma2 xmb1 xmb2 xmpf0p xmpf1p xmph1p xmph2p xmpf0n xmpf1n xmph1n xmph2n xmpkp xmpkn
     let gp = gp + "inoise_total.m.xdut.x1.{$o}.{$d}.msky130_fd_pr__pfet_01v8_lvt"^2
   end
   let gpair = 0
@@ -82,7 +110,7 @@ foreach o xota1 xota2
     let gpair = gpair + "inoise_total.m.xdut.x1.{$o}.{$d}.msky130_fd_pr__pfet_01v8_lvt"^2
   end
   let gn = 0
-  foreach d xmndp xmndn xmnop xmnon xmnjp xmnjn xmnkp xmnkn
+  foreach d xmndp xmndn xmnop xmnon xmnjp xmnjn xmnkp xmnkn xmxp xmxn
     let gn = gn + "inoise_total.m.xdut.x1.{$o}.{$d}.msky130_fd_pr__nfet_01v8_lvt"^2
   end
   let npct_{$o}_pairs = 100*gpair/vt2

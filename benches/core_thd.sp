@@ -30,11 +30,6 @@ Rsn srcn vinn 1k
 
 XDUT vinp vinn voutp voutn vcm bias en vdda 0 iselp_core
 
-* The operating point has a second, false solution with every filter node near vdda (all pairs
-* off, the ota's fixed output sources pulling up; docs/failures.md): the filter nodes are
-* nodeset to the common mode, where a start from power-down puts them
-.nodeset v(voutp)={vcm} v(voutn)={vcm} v(xdut.x1.v1p)={vcm} v(xdut.x1.v1n)={vcm}
-
 * PGA input, 100 fF a side
 Clp voutp 0 100f
 Cln voutn 0 100f

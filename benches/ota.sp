@@ -1,14 +1,24 @@
 ISELP ota: Gm per pair, A0, mirror pole, excess phase, DTMOS operating point, noise, current
 * Block bench of one ota with its cmfb (the ota's real common-mode loop).
 * Bias: a PMOS master of two tail units, diode-connected at `bias`, fed by a bench sink of
-* 1.54 uA (mid code); 1.02 uA (code 0) and 2.30 uA (the DAC's top) for the Gm span.
+* 1.54 uA (mid code); 1.02 uA (code 0) and 2.30 uA (the DAC's top) for the Gm span. The IP's
+* master is three tail units at I_dac = 2.52 uA (0.84 uA a tail); this bench keeps two units at
+* 1.54 uA (0.77 uA a tail), so that its figures compare with the first cut's: at the IP's bias
+* every current is 9% higher (Gm, fp and power with it).
 * Inputs through 1 kohm a side: pair A driven differentially about vcm, pair B held at vcm.
-* XDUT: outputs held at vcm by 0 V probes (Vop, Von): the short-circuit output current gives Gm,
-*   its phase the excess phase and the mirror pole fp (-45 deg), the output admittance A0, and
-*   its noise the output noise.
+* XDUT: outputs shorted to each other by a 0 V probe (Vsh), so that the differential output
+*   voltage is held at zero while the common mode stays with the cmfb (an integrating loop, which
+*   a probe to vcm would leave open), on 100 fF a side: the probe's current is the differential
+*   short-circuit output current (i_p - i_n)/2; it gives Gm, its phase the excess phase and the
+*   mirror pole fp (-45 deg), the output admittance A0 (the probe driven with 1 V AC), and its
+*   noise the output noise.
 * XCM: a second copy whose outputs are forced only differentially (+-150 mV a side) while their
 *   common mode floats on 2 x 150 fF and is held by the cmfb: the output common-mode error.
-* Figures: gm_a_us gm_b_us gm_a_c0_us gm_a_c63_us a0_db fp_mhz xphase_deg; per pair device
+* XDUT2: a second copy of the ota and its cmfb on the same `bias` master and the same inputs,
+*   outputs held at vcm by its own probes: gm_ratio_pct = 100*(Gm2/Gm1 - 1) of pair A, the
+*   mismatch between two copies (the replica against the filter, design review DR-5); the bias
+*   master is common, as in the IP, so it cancels.
+* Figures: gm_ratio_pct gm_a_us gm_b_us gm_a_c0_us gm_a_c63_us a0_db fp_mhz xphase_deg; per pair device
 *   (a1 a2 b1 b2) vsg_<d>_v id_<d>_na gmid_<d> (1/V, gate and well together) isw_<d>_na
 *   isw_<d>_pct; the mirror's nodes vdp_v (diode gate), vyp_v (output mirror's drain, under
 *   its cascode), vpp_v (output source node), vpair_sd_v (pair A's source-drain); in_out_pa
@@ -43,11 +53,19 @@ Rbn sbn inb_n 1k
 
 XDUT ina_p ina_n inb_p inb_n out_p out_n cmc bias en vdda 0 ota
 XCF out_p out_n vcm cmc bias en vddc 0 cmfb
-* output probes: 0 V to vcm; the differential output current (i_p - i_n)/2 appears as v(np, nn) in V/A
-Vop out_p vcm dc 0 ac 0
-Von out_n vcm dc 0 ac 0
-Hop np 0 Vop 0.5
-Hon nn 0 Von 0.5
+* second copy (own supply, so that iq_ua and iq_cmfb_ua stay those of one copy)
+XDUT2 ina_p ina_n inb_p inb_n o2_p o2_n cmc2 bias en vddx 0 ota
+XCF2 o2_p o2_n vcm cmc2 bias en vddx 0 cmfb
+Vsh2 o2_p o2_n dc 0 ac 0
+Hsh2 np2 0 Vsh2 1
+Cop2 o2_p 0 100f
+Con2 o2_n 0 100f
+* output probe: 0 V from out_p to out_n; the differential output current (i_p - i_n)/2 appears
+* as v(np) in V/A; the common mode rests on 100 fF a side, held by the cmfb
+Vsh out_p out_n dc 0 ac 0
+Hsh np 0 Vsh 1
+Cop out_p 0 100f
+Con out_n 0 100f
 
 * common-mode copy: out = cmn +- vdm/2; the ota's output currents charge cmn (150 fF a side)
 XCM vcm vcm vcm vcm xo_p xo_n xcmc bias en vddx 0 ota
@@ -114,40 +132,41 @@ print isw_a1_pct isw_a2_pct isw_b1_pct isw_b2_pct vdp_v vyp_v vpp_v vpair_sd_v v
 
 * --- Gm of pair A, its excess phase and the mirror pole
 ac dec 40 100 1g
-let ida = v(np, nn)
+let ida = v(np)
 let gma = mag(ida)
 let pha = 180/pi*cph(ida)
 meas ac gma0 find gma at=1k
 meas ac pha1m find pha at=1meg
 meas ac fp45 when pha=-45 fall=1
+let gma2 = mag(v(np2))
+meas ac gma20 find gma2 at=1k
 let gm_a_us = gma0*1e6
 set gma0s = "$&gma0"
 let xphase_deg = -pha1m
 let fp_mhz = fp45/1e6
-print gm_a_us xphase_deg fp_mhz
+let gm_ratio_pct = 100*(gma20/gma0 - 1)
+print gm_a_us xphase_deg fp_mhz gm_ratio_pct
 * --- Gm of pair B
 alter @Vda[acmag]=0
 alter @Vdb[acmag]=1
 ac dec 10 100 10k
-let gmb = mag(v(np, nn))
+let gmb = mag(v(np))
 meas ac gmb0 find gmb at=1k
 let gm_b_us = gmb0*1e6
 print gm_b_us
-* --- A0: the output admittance, outputs driven +-0.5 V (AC) with the inputs at rest
+* --- A0: the output admittance, outputs driven 1 V (AC) apart with the inputs at rest
 alter @Vdb[acmag]=0
-alter @Vop[acmag]=0.5
-alter @Von[acmag]=-0.5
+alter @Vsh[acmag]=1
 ac dec 10 100 10k
-let yo = mag(v(np, nn))
+let yo = mag(v(np))
 meas ac yout find yo at=1k
 let a0_db = 20*log10($gma0s/yout)
 print a0_db
-alter @Vop[acmag]=0
-alter @Von[acmag]=0
+alter @Vsh[acmag]=0
 alter @Vda[acmag]=1
 
 * --- noise at 100 kHz: differential output current, input-referred, and shares by group
-noise v(np, nn) Vda lin 1 100k 100k 1
+noise v(np) Vda lin 1 100k 100k 1
 * per-generator entries are amplitude densities; shares are of the output noise power
 let nout = onoise_spectrum^2
 let in_out_pa = onoise_spectrum*1e12
@@ -162,9 +181,11 @@ let n_mirror_res = 0
 foreach r xrdp xrdn xrop xron
   let n_mirror_res = n_mirror_res + "onoise_r.xdut.{$r}.rbody"^2 + "onoise_r.xdut.{$r}.rhead"^2
 end
-let n_psrc = "onoise.m.xdut.xmpf0p.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmpf1p.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmpf2p.msky130_fd_pr__pfet_01v8_lvt"^2
-let n_psrc = n_psrc + "onoise.m.xdut.xmpf0n.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmpf1n.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmpf2n.msky130_fd_pr__pfet_01v8_lvt"^2
-let n_pctl = "onoise.m.xdut.xmpcp.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmpcn.msky130_fd_pr__pfet_01v8_lvt"^2
+let n_psrc = 0
+foreach d xmpf0p xmpf1p xmph1p xmph2p xmpf0n xmpf1n xmph1n xmph2n
+  let n_psrc = n_psrc + "onoise.m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt"^2
+end
+let n_cmsink = "onoise.m.xdut.xmxp.msky130_fd_pr__nfet_01v8_lvt"^2 + "onoise.m.xdut.xmxn.msky130_fd_pr__nfet_01v8_lvt"^2
 let n_pcasc = "onoise.m.xdut.xmpkp.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmpkn.msky130_fd_pr__pfet_01v8_lvt"^2
 let n_rsrc = onoise_rap^2 + onoise_ran^2
 let npct_pair_a = 100*n_pair_a/nout
@@ -174,22 +195,22 @@ let npct_mirror = 100*n_mirror/nout
 let npct_mirror_casc = 100*n_mirror_casc/nout
 let npct_mirror_res = 100*n_mirror_res/nout
 let npct_psrc = 100*n_psrc/nout
-let npct_pctl = 100*n_pctl/nout
+let npct_cmsink = 100*n_cmsink/nout
 let npct_pcasc = 100*n_pcasc/nout
 let npct_rsource = 100*n_rsrc/nout
-let npct_rest = 100 - npct_pair_a - npct_pair_b - npct_tails - npct_mirror - npct_mirror_casc - npct_mirror_res - npct_psrc - npct_pctl - npct_pcasc - npct_rsource
-print npct_pair_a npct_pair_b npct_tails npct_mirror npct_mirror_casc npct_mirror_res npct_psrc npct_pctl npct_pcasc npct_rsource npct_rest
+let npct_rest = 100 - npct_pair_a - npct_pair_b - npct_tails - npct_mirror - npct_mirror_casc - npct_mirror_res - npct_psrc - npct_cmsink - npct_pcasc - npct_rsource
+print npct_pair_a npct_pair_b npct_tails npct_mirror npct_mirror_casc npct_mirror_res npct_psrc npct_cmsink npct_pcasc npct_rsource npct_rest
 
 * --- Gm span: code 0 and the top code of the DAC
 alter Ib dc=1.02u
 ac dec 10 100 10k
-let gc0 = mag(v(np, nn))
+let gc0 = mag(v(np))
 meas ac gmc0 find gc0 at=1k
 let gm_a_c0_us = gmc0*1e6
 print gm_a_c0_us
 alter Ib dc=2.30u
 ac dec 10 100 10k
-let gc63 = mag(v(np, nn))
+let gc63 = mag(v(np))
 meas ac gmc63 find gc63 at=1k
 let gm_a_c63_us = gmc63*1e6
 print gm_a_c63_us

@@ -23,9 +23,6 @@ XMB1 bias bias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 
 Rsp vcm vinp 1k
 Rsn vcm vinn 1k
 XDUT vinp vinn voutp voutn vcm bias en vdda 0 c1o c1i c2o c2i iselp_core_loops
-* the operating point's false solution (filter nodes near vdda, docs/failures.md) is avoided
-* by a nodeset at the common mode
-.nodeset v(voutp)={vcm} v(voutn)={vcm} v(xdut.v1p)={vcm} v(xdut.v1n)={vcm}
 Clp voutp 0 100f
 Cln voutn 0 100f
 * the replica, enabled, its ladder taps from bench sources through the ladder's tap impedance;

@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {cmfb: two plain differential pairs (out_p vs vcm, out_n vs vcm); the out-side currents feed the NMOS diode dmp, copied (cascoded) into the PMOS diode at cmc, which the ota's controlled output sources copy x1.1} -400 -900 0 0 0.4 0.4 {}
-T {Loop sign: output CM up -> out-side current down -> cmc diode current down -> the ota's controlled sources give less -> CM down. 1.12 uA at the mid code: each tail is two tail units in series (0.37 uA), and the cmc branch carries half of both} -400 -860 0 0 0.25 0.25 {}
-T {Sense pairs pfet_01v8_lvt W=1 L=4, well on the pair's common source (no junction on the ota's outputs, so no A0 loss when hot); gm/Id ~ 10/V keeps +-150 mV a side inside the pairs' linear range (optimum of rest error against swing error) and the loop's unity gain at 6-9 MHz} -400 -830 0 0 0.25 0.25 {}
+T {cmfb: integrating common-mode feedback. Two differential pairs (out_p vs vcm, out_n vs vcm); the out-side currents feed the NMOS diode dmp, mirrored 1:1 onto cmc, where the vcm-side currents arrive: cmc integrates their difference on RZ + CZ and drives the ota's common-mode sinks (MX, gate cmc)} -400 -900 0 0 0.4 0.4 {}
+T {Loop sign: output CM up -> vcm-side current up and out-side current down -> cmc up -> the ota's sinks take more -> CM down. The integrator leaves no static error from the ota's current mismatch (the first cut's proportional loop left 29-143 mV over 8 seeds): what remains is the sense pairs' offset and the mirror's, /g_s (~5 uS): cm_err_mv <= 19.7 mV over 8 seeds at +-150 mV a side, <= 11.0 mV at rest (ota bench, tt, schematic).} -400 -860 0 0 0.25 0.25 {}
+T {Zero: RZ (res_high_po W=0.35 L=90, ~85 kohm) in series with CZ + CK (cap_mim_m3_1, ~1.65 pF) puts the loop's zero near 1.1 MHz, below the unity gains of 1.4-11 MHz (output loads from ~50 fF, the replica's hold, to ~250 fF, vout with the PGA); worst phase margin 50.6 deg (stab bench, ff_hot). RZ larger moves the cmc pole (RZ x the node's ~20 fF) into the loop; CZ smaller moves the zero up (47.6 deg with CZ 22 x 22 um).} -400 -830 0 0 0.25 0.25 {}
+T {Sense pairs pfet_01v8_lvt W=2 L=4 (8 um2: offset sigma ~3.9 mV a device; gm/Id ~13, so +-150 mV a side stays inside the pairs' range), well on the pair's common source (no junction on the ota's outputs). 0.74 uA at the mid code: each tail is two tail units in series (0.37 uA).} -400 -800 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=out_p}
 C {ipin.sym} -400 -570 0 0 {name=p2 lab=out_n}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=vcm}
@@ -36,26 +37,26 @@ C {lab_pin.sym} 380 -450 0 0 {name=l13 lab=bias}
 C {lab_pin.sym} 420 -480 0 1 {name=l14 lab=m2}
 C {lab_pin.sym} 420 -420 0 1 {name=l15 lab=s2}
 C {lab_pin.sym} 420 -450 0 1 {name=l16 lab=vdda}
-T {sense pairs: out-side devices to dmp, vcm-side devices to dvc} 0 -330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -250 0 0 {name=MC1A W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {sense pairs: out-side devices to dmp, vcm-side devices to cmc} 0 -330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -250 0 0 {name=MC1A W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -250 0 0 {name=l17 lab=out_p}
 C {lab_pin.sym} 20 -280 0 1 {name=l18 lab=s1}
 C {lab_pin.sym} 20 -220 0 1 {name=l19 lab=dmp}
 C {lab_pin.sym} 20 -250 0 1 {name=l20 lab=s1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -250 0 0 {name=MC1B W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -250 0 0 {name=MC1B W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 -250 0 0 {name=l21 lab=vcm}
 C {lab_pin.sym} 220 -280 0 1 {name=l22 lab=s1}
-C {lab_pin.sym} 220 -220 0 1 {name=l23 lab=dvc}
+C {lab_pin.sym} 220 -220 0 1 {name=l23 lab=cmc}
 C {lab_pin.sym} 220 -250 0 1 {name=l24 lab=s1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -250 0 0 {name=MC2A W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -250 0 0 {name=MC2A W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 -250 0 0 {name=l25 lab=out_n}
 C {lab_pin.sym} 420 -280 0 1 {name=l26 lab=s2}
 C {lab_pin.sym} 420 -220 0 1 {name=l27 lab=dmp}
 C {lab_pin.sym} 420 -250 0 1 {name=l28 lab=s2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -250 0 0 {name=MC2B W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -250 0 0 {name=MC2B W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 -250 0 0 {name=l29 lab=vcm}
 C {lab_pin.sym} 620 -280 0 1 {name=l30 lab=s2}
-C {lab_pin.sym} 620 -220 0 1 {name=l31 lab=dvc}
+C {lab_pin.sym} 620 -220 0 1 {name=l31 lab=cmc}
 C {lab_pin.sym} 620 -250 0 1 {name=l32 lab=s2}
 T {n-well to substrate junction of each pair's well (estimated: 10 um2, 13 um)} 800 -330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/diode.sym} 800 -250 0 0 {name=DW1 model=model__parasitic__diode_pd2nw area=10 perim=13 spiceprefix=X}
@@ -64,81 +65,66 @@ C {lab_pin.sym} 800 -220 0 1 {name=l34 lab=vssa}
 C {sky130_fd_pr/diode.sym} 900 -250 0 0 {name=DW2 model=model__parasitic__diode_pd2nw area=10 perim=13 spiceprefix=X}
 C {lab_pin.sym} 900 -280 0 1 {name=l35 lab=s2}
 C {lab_pin.sym} 900 -220 0 1 {name=l36 lab=vssa}
-T {NMOS diodes W=1 L=2 (lvt): dmp and dvc alike, so both sides of each pair see the same VDS; MNM copies dmp 1:1 through the cascode MNK (gate on s1, so MNM's VDS ~ dmp's at every corner: without it the copy ran 7-10% high at ff_hot)} 0 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 50 0 0 {name=MND W=1 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {mirror dmp -> cmc: nfet_01v8 W=3 L=3 (standard Vt, 9 um2: ~2% a device against 7-15% for a small lvt device; at W=2 L=2 the cm error reached 27.8 mV over 8 seeds); VGS ~0.6 V leaves the sense devices 0.4 V; its pole (half of the loop's signal passes it) is one of the loop's lags} 0 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=MND W=3 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 50 0 0 {name=l37 lab=dmp}
 C {lab_pin.sym} 20 20 0 1 {name=l38 lab=dmp}
 C {lab_pin.sym} 20 80 0 1 {name=l39 lab=vssa}
 C {lab_pin.sym} 20 50 0 1 {name=l40 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 50 0 0 {name=MNV W=1 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 180 50 0 0 {name=l41 lab=dvc}
-C {lab_pin.sym} 220 20 0 1 {name=l42 lab=dvc}
+C {sky130_fd_pr/nfet_01v8.sym} 200 50 0 0 {name=MNM W=3 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 50 0 0 {name=l41 lab=dmp}
+C {lab_pin.sym} 220 20 0 1 {name=l42 lab=cmc}
 C {lab_pin.sym} 220 80 0 1 {name=l43 lab=vssa}
 C {lab_pin.sym} 220 50 0 1 {name=l44 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 50 0 0 {name=MNM W=1 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 380 50 0 0 {name=l45 lab=dmp}
-C {lab_pin.sym} 420 20 0 1 {name=l46 lab=cmk}
-C {lab_pin.sym} 420 80 0 1 {name=l47 lab=vssa}
-C {lab_pin.sym} 420 50 0 1 {name=l48 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=MNK W=1 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 380 -100 0 0 {name=l49 lab=s1}
-C {lab_pin.sym} 420 -130 0 1 {name=l50 lab=cmc}
-C {lab_pin.sym} 420 -70 0 1 {name=l51 lab=cmk}
-C {lab_pin.sym} 420 -100 0 1 {name=l52 lab=vssa}
-T {cmc diode: pfet_01v8_lvt W=1 L=2, the unit of the ota's controlled sources (W=1.1 L=2); small gates keep the cmc pole above 40 MHz (worst loop PM ~ 60 deg)} 600 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 50 0 0 {name=MPD W=1 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 580 50 0 0 {name=l53 lab=cmc}
-C {lab_pin.sym} 620 20 0 1 {name=l54 lab=vdda}
-C {lab_pin.sym} 620 80 0 1 {name=l55 lab=cmc}
-C {lab_pin.sym} 620 50 0 1 {name=l56 lab=vdda}
-T {power-down: enb inverter; cmc, m1, m2 to vdda (the ota's controlled sources off); s1, s2, dmp, dvc, cmk to vssa} 800 -700 0 0 0.25 0.25 {}
+T {loop zero: RZ from cmc to cz; CZ (24 x 24 um) from cz to vssa and CK (15 x 15 um) from cz to en (top plates on cz), ~1.65 pF together. CK (28% of it) is a start charge: en's rising edge lifts cz by ~0.28 vdda (0.45-0.55 V), near where cmc rests (0.45-0.58 V), so the output common mode is back within 1% 0.7-1.2 us after en (1.6-2.2 us with cz starting at vssa, the outputs running to vdda meanwhile)} 400 -160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 400 50 0 0 {name=RZ W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 20 0 1 {name=l45 lab=cmc}
+C {lab_pin.sym} 400 80 0 1 {name=l46 lab=cz}
+C {lab_pin.sym} 380 50 0 0 {name=l47 lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 50 0 0 {name=CZ model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 20 0 1 {name=l48 lab=cz}
+C {lab_pin.sym} 600 80 0 1 {name=l49 lab=vssa}
+T {power-down: enb inverter; m1, m2 to vdda; s1, s2, dmp and cmc (the ota's sinks off) to vssa; cz to vssa through RZ (no current flows)} 800 -700 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -600 0 0 {name=MIP W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 -600 0 0 {name=l57 lab=en}
-C {lab_pin.sym} 820 -630 0 1 {name=l58 lab=vdda}
-C {lab_pin.sym} 820 -570 0 1 {name=l59 lab=enb}
-C {lab_pin.sym} 820 -600 0 1 {name=l60 lab=vdda}
+C {lab_pin.sym} 780 -600 0 0 {name=l50 lab=en}
+C {lab_pin.sym} 820 -630 0 1 {name=l51 lab=vdda}
+C {lab_pin.sym} 820 -570 0 1 {name=l52 lab=enb}
+C {lab_pin.sym} 820 -600 0 1 {name=l53 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -450 0 0 {name=MIN W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 -450 0 0 {name=l61 lab=en}
-C {lab_pin.sym} 820 -480 0 1 {name=l62 lab=enb}
-C {lab_pin.sym} 820 -420 0 1 {name=l63 lab=vssa}
-C {lab_pin.sym} 820 -450 0 1 {name=l64 lab=vssa}
+C {lab_pin.sym} 780 -450 0 0 {name=l54 lab=en}
+C {lab_pin.sym} 820 -480 0 1 {name=l55 lab=enb}
+C {lab_pin.sym} 820 -420 0 1 {name=l56 lab=vssa}
+C {lab_pin.sym} 820 -450 0 1 {name=l57 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -600 0 0 {name=MCH1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -600 0 0 {name=l65 lab=en}
-C {lab_pin.sym} 1020 -630 0 1 {name=l66 lab=vdda}
-C {lab_pin.sym} 1020 -570 0 1 {name=l67 lab=m1}
-C {lab_pin.sym} 1020 -600 0 1 {name=l68 lab=vdda}
+C {lab_pin.sym} 980 -600 0 0 {name=l58 lab=en}
+C {lab_pin.sym} 1020 -630 0 1 {name=l59 lab=vdda}
+C {lab_pin.sym} 1020 -570 0 1 {name=l60 lab=m1}
+C {lab_pin.sym} 1020 -600 0 1 {name=l61 lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=MCH2 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 -600 0 0 {name=l69 lab=en}
-C {lab_pin.sym} 1220 -630 0 1 {name=l70 lab=vdda}
-C {lab_pin.sym} 1220 -570 0 1 {name=l71 lab=m2}
-C {lab_pin.sym} 1220 -600 0 1 {name=l72 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -600 0 0 {name=MCHC W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 -600 0 0 {name=l73 lab=en}
-C {lab_pin.sym} 1420 -630 0 1 {name=l74 lab=vdda}
-C {lab_pin.sym} 1420 -570 0 1 {name=l75 lab=cmc}
-C {lab_pin.sym} 1420 -600 0 1 {name=l76 lab=vdda}
+C {lab_pin.sym} 1180 -600 0 0 {name=l62 lab=en}
+C {lab_pin.sym} 1220 -630 0 1 {name=l63 lab=vdda}
+C {lab_pin.sym} 1220 -570 0 1 {name=l64 lab=m2}
+C {lab_pin.sym} 1220 -600 0 1 {name=l65 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MCL0 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -300 0 0 {name=l77 lab=enb}
-C {lab_pin.sym} 1020 -330 0 1 {name=l78 lab=s1}
-C {lab_pin.sym} 1020 -270 0 1 {name=l79 lab=vssa}
-C {lab_pin.sym} 1020 -300 0 1 {name=l80 lab=vssa}
+C {lab_pin.sym} 980 -300 0 0 {name=l66 lab=enb}
+C {lab_pin.sym} 1020 -330 0 1 {name=l67 lab=s1}
+C {lab_pin.sym} 1020 -270 0 1 {name=l68 lab=vssa}
+C {lab_pin.sym} 1020 -300 0 1 {name=l69 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=MCL1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 -300 0 0 {name=l81 lab=enb}
-C {lab_pin.sym} 1220 -330 0 1 {name=l82 lab=s2}
-C {lab_pin.sym} 1220 -270 0 1 {name=l83 lab=vssa}
-C {lab_pin.sym} 1220 -300 0 1 {name=l84 lab=vssa}
+C {lab_pin.sym} 1180 -300 0 0 {name=l70 lab=enb}
+C {lab_pin.sym} 1220 -330 0 1 {name=l71 lab=s2}
+C {lab_pin.sym} 1220 -270 0 1 {name=l72 lab=vssa}
+C {lab_pin.sym} 1220 -300 0 1 {name=l73 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -300 0 0 {name=MCL2 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 -300 0 0 {name=l85 lab=enb}
-C {lab_pin.sym} 1420 -330 0 1 {name=l86 lab=dmp}
-C {lab_pin.sym} 1420 -270 0 1 {name=l87 lab=vssa}
-C {lab_pin.sym} 1420 -300 0 1 {name=l88 lab=vssa}
+C {lab_pin.sym} 1380 -300 0 0 {name=l74 lab=enb}
+C {lab_pin.sym} 1420 -330 0 1 {name=l75 lab=dmp}
+C {lab_pin.sym} 1420 -270 0 1 {name=l76 lab=vssa}
+C {lab_pin.sym} 1420 -300 0 1 {name=l77 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=MCL3 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -150 0 0 {name=l89 lab=enb}
-C {lab_pin.sym} 1020 -180 0 1 {name=l90 lab=dvc}
-C {lab_pin.sym} 1020 -120 0 1 {name=l91 lab=vssa}
-C {lab_pin.sym} 1020 -150 0 1 {name=l92 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=MCL4 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 -150 0 0 {name=l93 lab=enb}
-C {lab_pin.sym} 1220 -180 0 1 {name=l94 lab=cmk}
-C {lab_pin.sym} 1220 -120 0 1 {name=l95 lab=vssa}
-C {lab_pin.sym} 1220 -150 0 1 {name=l96 lab=vssa}
+C {lab_pin.sym} 980 -150 0 0 {name=l78 lab=enb}
+C {lab_pin.sym} 1020 -180 0 1 {name=l79 lab=cmc}
+C {lab_pin.sym} 1020 -120 0 1 {name=l80 lab=vssa}
+C {lab_pin.sym} 1020 -150 0 1 {name=l81 lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 50 0 0 {name=CK model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 20 0 1 {name=l900 lab=cz}
+C {lab_pin.sym} 700 80 0 1 {name=l901 lab=en}

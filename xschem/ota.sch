@@ -6,8 +6,8 @@ S {}
 E {}
 T {ota: fully differential symmetrical current-mirror transconductor, two summing DTMOS pairs (A and B): i(out_p) = Gm*((ina_p-ina_n)+(inb_p-inb_n))} -400 -1000 0 0 0.4 0.4 {}
 T {Each pair's drain currents are summed side by side in a diode-connected NMOS (dp: ina_p and inb_p devices, dn: ina_n and inb_n) and mirrored 1:1 to the outputs. Gm = (gm/Id)*Id/2 = 8.2 uS a pair at the mid code (tt).} -400 -960 0 0 0.25 0.25 {}
-T {Output source a side: 1.5 tail units (one unit, and two in series) fixed, the rest (about 0.4 uA) from the controlled device on cmc. Tail units: 4 (pairs) + 6 (output sources) = 6.2 uA at the mid code.} -400 -930 0 0 0.25 0.25 {}
-T {en = 0: bias is pulled to vdda at the top level and cmc to vdda by the cmfb (no current); enb clamps outputs, mirror, tail and output-source nodes to vssa, the series units' middles to vdda.} -400 -900 0 0 0.25 0.25 {}
+T {Output source a side: 2.5 tail units on bias (1.92 uA at the mid code), 0.38 uA more than the mirror gives; the cmfb's sink MX (gate cmc) takes the rest, so the common mode is set by an NMOS sink that can always pull the outputs down. Tail units: 4 (pairs) + 5 (output sources) and one half = 6.9 uA at the mid code.} -400 -930 0 0 0.25 0.25 {}
+T {en = 0: bias is pulled to vdda at the top level and cmc to vssa by the cmfb (no current); enb clamps outputs, mirror, tail and output-source nodes to vssa, the series units' middles to vdda.} -400 -900 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=ina_p}
 C {ipin.sym} -400 -570 0 0 {name=p2 lab=ina_n}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=inb_p}
@@ -74,8 +74,8 @@ C {lab_pin.sym} 1000 -370 0 1 {name=l38 lab=vssa}
 C {sky130_fd_pr/diode.sym} 1100 -400 0 0 {name=DB2 model=model__parasitic__diode_pd2nw area=27 perim=21 spiceprefix=X}
 C {lab_pin.sym} 1100 -430 0 1 {name=l39 lab=inb_n}
 C {lab_pin.sym} 1100 -370 0 1 {name=l40 lab=vssa}
-T {NMOS mirror a side: diode MND (gate dp) with its cascode MNJ, output MNO with its cascode MNK; MND = MNO (W=1 L=0.5, moderate inversion) on identical 15 kohm res_high_po units (23 mV, gm*R ~ 0.4): small gates keep the mirror pole at 60-70 MHz, the resistors cut the mirrors' noise by a quarter.} 0 -280 0 0 0.25 0.25 {}
-T {Cascodes W=3 L=1.5 (lvt) take their gates from the pair tails: MNJ on sa, MNK on sb (no bias branch: the 6.2 uA budget is spent). Both bottom devices then sit at VDS ~ 0.2-0.35 V, so the 1:1 ratio holds at every corner; MNK on sb (the pair B tail) also gives OTA2 (pair B on its own output) a negative CM path that outweighs the tails' positive one.} 0 -250 0 0 0.25 0.25 {}
+T {NMOS mirror a side: diode MND (gate dp) with its cascode MNJ, output MNO with its cascode MNK; MND = MNO (W=1 L=0.5, moderate inversion) on identical 15 kohm res_high_po units (23 mV, gm*R ~ 0.4). The mirror pole (fp >= 50 MHz at ss, 85 C, 1.62 V) sets the size: at 1.54 uA a branch the node's capacitance (pair drains, the two gates, the cascodes' sources) allows (gm/Id)eff ~ 12, so the ratio's sigma is ~6% a side (kit mismatch); larger gates lower fp faster than they improve matching (docs/failures.md).} 0 -280 0 0 0.25 0.25 {}
+T {Cascodes W=3 L=1.5 (lvt) take their gates from the pair tails: MNJ on sa, MNK on sb (no bias branch). Both bottom devices then sit at VDS ~ 0.2-0.35 V, so the 1:1 ratio holds at every corner; L = 1.5 holds A0 >= 60 dB at ff_hot (L = 1: 57.9 dB), their source capacitance (~19 fF) is one of the poles that make fp.} 0 -250 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=MNJP W=3 L=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l41 lab=sa}
 C {lab_pin.sym} 20 -130 0 1 {name=l42 lab=dp}
@@ -133,24 +133,24 @@ C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=RON W=0.35 L=16 model=res_hig
 C {lab_pin.sym} 600 270 0 1 {name=l82 lab=ron}
 C {lab_pin.sym} 600 330 0 1 {name=l83 lab=vssa}
 C {lab_pin.sym} 580 300 0 0 {name=l84 lab=vssa}
-T {output sources a side: one tail unit (MPF0) and two in series (MPF1, MPF2: half a unit, ~3% low) fixed on bias; MPC on cmc (W=1.1 L=2: 1.1 x the cmfb's diode, which offsets the series pair's shortfall) carries the rest, ~0.4 uA} 1300 -720 0 0 0.25 0.25 {}
+T {output sources a side: two tail units (MPF0, MPF1) and two in series (MPH1, MPH2: half a unit, ~3% low), all on bias: strong inversion (gm/Id ~5.5), so their noise is small. No fixed source may exceed what the mirrors give when the next stage's pairs are off: the cmfb's sink MX can take the whole 1.92 uA (gate up to ~1 V), which ends the false state with every filter node near vdda (docs/failures.md).} 1300 -720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -600 0 0 {name=MPF0P W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 -600 0 0 {name=l85 lab=bias}
 C {lab_pin.sym} 1320 -630 0 1 {name=l86 lab=vdda}
 C {lab_pin.sym} 1320 -570 0 1 {name=l87 lab=pp}
 C {lab_pin.sym} 1320 -600 0 1 {name=l88 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -600 0 0 {name=MPF1P W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -600 0 0 {name=MPH1P W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 -600 0 0 {name=l89 lab=bias}
 C {lab_pin.sym} 1520 -630 0 1 {name=l90 lab=vdda}
 C {lab_pin.sym} 1520 -570 0 1 {name=l91 lab=mfp}
 C {lab_pin.sym} 1520 -600 0 1 {name=l92 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -400 0 0 {name=MPF2P W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -400 0 0 {name=MPH2P W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 -400 0 0 {name=l93 lab=bias}
 C {lab_pin.sym} 1520 -430 0 1 {name=l94 lab=mfp}
 C {lab_pin.sym} 1520 -370 0 1 {name=l95 lab=pp}
 C {lab_pin.sym} 1520 -400 0 1 {name=l96 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -600 0 0 {name=MPCP W=1.1 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1680 -600 0 0 {name=l97 lab=cmc}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -600 0 0 {name=MPF1P W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1680 -600 0 0 {name=l97 lab=bias}
 C {lab_pin.sym} 1720 -630 0 1 {name=l98 lab=vdda}
 C {lab_pin.sym} 1720 -570 0 1 {name=l99 lab=pp}
 C {lab_pin.sym} 1720 -600 0 1 {name=l100 lab=vdda}
@@ -159,18 +159,18 @@ C {lab_pin.sym} 1880 -600 0 0 {name=l101 lab=bias}
 C {lab_pin.sym} 1920 -630 0 1 {name=l102 lab=vdda}
 C {lab_pin.sym} 1920 -570 0 1 {name=l103 lab=pn}
 C {lab_pin.sym} 1920 -600 0 1 {name=l104 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -600 0 0 {name=MPF1N W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -600 0 0 {name=MPH1N W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2080 -600 0 0 {name=l105 lab=bias}
 C {lab_pin.sym} 2120 -630 0 1 {name=l106 lab=vdda}
 C {lab_pin.sym} 2120 -570 0 1 {name=l107 lab=mfn}
 C {lab_pin.sym} 2120 -600 0 1 {name=l108 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -400 0 0 {name=MPF2N W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -400 0 0 {name=MPH2N W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2080 -400 0 0 {name=l109 lab=bias}
 C {lab_pin.sym} 2120 -430 0 1 {name=l110 lab=mfn}
 C {lab_pin.sym} 2120 -370 0 1 {name=l111 lab=pn}
 C {lab_pin.sym} 2120 -400 0 1 {name=l112 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -600 0 0 {name=MPCN W=1.1 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2280 -600 0 0 {name=l113 lab=cmc}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -600 0 0 {name=MPF1N W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2280 -600 0 0 {name=l113 lab=bias}
 C {lab_pin.sym} 2320 -630 0 1 {name=l114 lab=vdda}
 C {lab_pin.sym} 2320 -570 0 1 {name=l115 lab=pn}
 C {lab_pin.sym} 2320 -600 0 1 {name=l116 lab=vdda}
@@ -273,3 +273,14 @@ C {lab_pin.sym} 2480 700 0 0 {name=l189 lab=enb}
 C {lab_pin.sym} 2520 670 0 1 {name=l190 lab=yn}
 C {lab_pin.sym} 2520 730 0 1 {name=l191 lab=vssa}
 C {lab_pin.sym} 2520 700 0 1 {name=l192 lab=vssa}
+T {common-mode sinks (cmfb output cmc, active high): MX W=0.5 L=1 lvt, drain on the mirror output under the cascode MNK (no extra output capacitance, A0 kept); ~0.38 uA each at rest, up to several uA in a recovery; small gate, so the cmc node stays fast (cmfb loop PM)} 0 420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 500 0 0 {name=MXP W=0.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 500 0 0 {name=l193 lab=cmc}
+C {lab_pin.sym} 220 470 0 1 {name=l194 lab=yp}
+C {lab_pin.sym} 220 530 0 1 {name=l195 lab=vssa}
+C {lab_pin.sym} 220 500 0 1 {name=l196 lab=vssa}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 500 0 0 {name=MXN W=0.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 500 0 0 {name=l197 lab=cmc}
+C {lab_pin.sym} 620 470 0 1 {name=l198 lab=yn}
+C {lab_pin.sym} 620 530 0 1 {name=l199 lab=vssa}
+C {lab_pin.sym} 620 500 0 1 {name=l200 lab=vssa}
