@@ -17,6 +17,11 @@ vsrcd srcp srcn dc 0
 .meas tran t_lock_us param='(tlock - t_en) * 1e6'
 .meas tran held_bias_v find v(x1.bias) at=27.9u
 .meas tran held_offset_mv find par('(v(voutp) - v(voutn)) * 1e3') at=27.9u
+* the bias reference's core and the DAC's gates: run 2 starts its operating point from them (the
+* reference has a second, zero-current operating point, which a plain .op can find)
+.meas tran held_ng_v find v(x1.xbch.xbias.ng) at=27.9u
+.meas tran held_pg_v find v(x1.xbch.xbias.pg) at=27.9u
+.meas tran held_iref_v find v(x1.xbch.iref) at=27.9u
 .tran 2n 28u 0 5n
 
 .control

@@ -35,6 +35,11 @@ ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted d
 VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)", re.I | re.M)
 # Agreement of run 2 with run 1 at the same code: the bias node in volts, the output offset in mV.
 BIAS_TOLERANCE_V = 1e-3
+# Run 2's operating point starts from run 1's bias chain (the reference's core, the DAC's master and
+# the tails' gate): the reference also has a zero-current operating point, which .op can find
+# (seen at ss_cold); the check below still holds run 2 to run 1's state.
+NODESET = (".nodeset v(x1.xbch.xbias.ng)={ng:.6g} v(x1.xbch.xbias.pg)={pg:.6g} v(x1.xbch.iref)={iref:.6g} "
+           "v(x1.bias)={bias:.6g}")
 OFFSET_TOLERANCE_MV = 0.5
 
 
@@ -107,7 +112,8 @@ def main():
     t_lock, code, rerr, bias, offset = need(cal, ["t_lock_us", "code", "range_err", "held_bias_v", "held_offset_mv"], "run 1")
     t, (plates, cmp_clk, cmp) = wrdata.read(os.path.join(folder, "trace.dat"), 3)
     searched = trace.decisions(t, plates, cmp_clk, cmp, level=max(cmp_clk) / 2)
-    params = f".param held_code={int(code)} held_rerr={int(rerr)}"
+    ng, pg, iref = need(cal, ["held_ng_v", "held_pg_v", "held_iref_v"], "run 1")
+    params = f".param held_code={int(code)} held_rerr={int(rerr)}\n" + NODESET.format(ng=ng, pg=pg, iref=iref, bias=bias)
     if os.environ.get("ISELP_RESP_TEMP"):
         params += f"\n.temp {float(os.environ['ISELP_RESP_TEMP']):g}"
     resp = values(run("resp", compose(f"main run 2 at {corner}", "spice/iselp_cal_held.spice", "benches/main_resp.sp", root,
