@@ -1,9 +1,11 @@
 # ISELP build: netlists from the xschem cells, the logic for d_cosim, benches through signoff.
 #   make netlists          xschem cells -> build/CELL.spice
 #   make logic             rtl -> build/iselp_cal_cosim.vvp (Icarus, for d_cosim)
+#   make layout            the drawn core -> build/layout/iselp_core.gds and its LVS netlist
 #   make sim-BENCH         one bench at one corner: make sim-main CORNER=tt
 #   make test              the project's own tests (measurement code, logic)
 #   make signoff           signoff run on every configuration in signoff/
+#   make record-...        the recorded runs of docs/records.md (records/records.mk)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -14,10 +16,14 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists logic test signoff clean
-all: netlists logic
+all: netlists logic layout
 
 # The calibration logic's rules (Icarus for d_cosim, logic tests) live beside the RTL.
 include rtl/logic.mk
+# The drawn core (Magic) and the netlist that LVS compares it with.
+include layout/layout.mk
+# The design review's recorded runs (docs/records.md), outside CI.
+include records/records.mk
 
 netlists: $(NETLISTS)
 

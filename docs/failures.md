@@ -29,6 +29,31 @@ the run that showed them (bench, corner) and whether they come from the schemati
   inversion) and K = 8 as W/L = 32/2, the core current was still 1.5 % high 1.6 us after en. Cause:
   a large, low-gm pg node. Fix: PMOS W/L = 4/1 and NMOS W/L = 2/1 (x8): core settled in about 0.5 us.
 
+Second build (the corners issue: a strong-inversion binary DAC, WR-3/WR-4/WR-5; exploratory runs in
+/tmp, schematic):
+
+- **bias: reference moved 3.4% from 1.62 to 1.98 V** (operating-point deck, tt). Cause: the DIBL of
+  the L = 1 pair device, whose VDS follows vdda. Fix: NMOS cascodes on both halves of the pair
+  (0.6%).
+- **bias: sigma of Iu 4.4% over 8 seeds** (tt). Cause: the PMOS mirror in moderate inversion and the
+  pair's offset against its 65 mV delta-V. Fix, partial: K as 4:32 of W = 4 L = 2 and PMOS W = 2 L = 8
+  (2.95%); the rest is in the range budget (docs/blocks.md).
+- **idac in strong inversion made the start-up slow** (startup bench: 7.2 / 8.0 / 9.9 us at ff_hot / tt
+  / ss_cold against 5). Cause: the 4.6 pF common gate of thick-oxide units charged by iref (0.49 uA)
+  alone, then settling with C/gm of 1.35 us. Tried and dropped: a one-way native follower (latched at the
+  core's start-up overshoot, the tails at 6x final), a fixed boost current into iref (24-266% overshoot
+  at ff_hot, no gain at ss_cold). Fix: the master buffered by a follower while `boost` lasts (2 us), then
+  a plain diode again: 2.0 / 4.7 / 2.0 us.
+- **bias: the core held in its start-up at ss, -40 C** (core deck). Cause: the standard-Vt release device
+  let go only after ng overshot; at -40 C the final ng sits below its threshold. Fix: an lvt release
+  device, Ic doubled, the pair at L = 1.
+- **bias: the follower's clamp kicked the common gate** (wake deck): clamping md to vssa when boost fell
+  coupled a 0.6 V step into the gate (tails 2.4% off at ff_hot). Fix: md clamped only in power-down, the
+  follower cut off at its source.
+- **idac: the reference rose 44% from -40 to 85 C while the filter needs 30%**, which widened the range
+  that the DAC must cover. Fix: a CTAT offset current VGS/R2 (0.25 uA at tt) beside the DAC; a first
+  sizing of 1 uA over-corrected (ff at -40 C needed code -11).
+
 ## ota, cmfb, iselp_core
 
 - **ota: the planned tracking degeneration (triode DTMOS, gates on the inputs) did not give D = 2.**
@@ -67,6 +92,39 @@ the run that showed them (bench, corner) and whether they come from the schemati
   breaks KCL at `bias` by 6.6 uA, so not an equilibrium of the circuit; op and transient from
   power-down reach the right one. Fix: the output common-mode test is a slow transient.
 
+Second build (the corners issue: the specification's symmetrical current-mirror OTA, WR-4; exploratory
+runs in /tmp unless named, schematic):
+
+- **ota: a regular-Vt mirror was too noisy** (nfet_01v8 W = 4 L = 1: 253 nV/rtHz at 100 kHz, the mirror
+  95% of the noise, mostly 1/f). Fix: lvt mirror devices.
+- **ota: an lvt self-cascoded mirror gave A0 = 50 dB and fp = 27 MHz.** Cause: equal thresholds left the
+  bottom device at VDS = 84 mV, and wide cascode gates loaded dp. Fix: cascode gates from the tails'
+  nodes sa / sb.
+- **ota: degeneration against the mirror pole.** gm*R = 0.7 gave fp = 27 MHz (the pole is
+  gm / (1 + gm*R) over 16 fF of pair drains). Fix: W = 1 L = 0.5 mirrors on one 15 kohm unit: fp 61 MHz.
+- **ota: mirror ratio 6% low, output common mode 45 mV off.** Cause: the diode side's VDS (0.58 V) against
+  the output side's (0.28 V). Fix: a cascode in the diode branch too.
+- **ota: a false operating point with every filter node near vdda** (core_thd trim failed at ss_cold).
+  Cause: with the next pairs off, the fixed PMOS output sources out-pulled the mirrors, and the cmfb
+  controlled only 0.4 uA. Fix: cmfb-driven NMOS sinks under the output cascodes, able to take the whole
+  source current; the core bench releases a core clamped high and it recovers (0.4-0.8 mV of vcm).
+- **cmfb: output common mode 29-143 mV off under mismatch** (ota bench, 8 seeds, tt). Cause: a
+  proportional loop of 2-8 uS against ~100 nA of mismatch. Fix: an integrating loop (RZ, CZ) with an
+  en-edge start charge (CK): at most 11 mV at rest, 19.7 mV at +-150 mV a side, 8 seeds.
+- **cmfb: the loop oscillated at 0.67 MHz** with a slow nfet_01v8 W = 1 L = 8 mirror, and had 26-33 deg
+  with RZ = 185 kohm. Fix: a smaller mirror and RZ = 85 kohm with a larger CZ: worst 50.6 deg (stab).
+- **cmfb: outputs at vdda for 2 us after en.** Cause: CZ started at vssa, charged by 0.37 uA. Fix: CK from
+  cz to en.
+- **ota: cascodes shortened for fp cost A0** (57.9 / 54.7 dB at ff_hot with W = 2 L = 1 / W = 1 L = 0.5).
+  Kept at W = 3 L = 1.5.
+- **ota: Gm of one ota against another, sigma 6.3% over 8 seeds** (ota bench, gm_ratio_pct, tt), from the
+  mirrors: W = 1 L = 0.5 to 6 x 1 mirrors all gave 6.5-8% while fp fell to 42-58 MHz; a W = 40 L = 10 mirror
+  gave 1.0-1.6% but fp far under 50 MHz. Cause: with the pole held, the ratio's sigma is about
+  4*wp*Avt*sqrt(c_gate*C_par)/I: about 6% at 1.5 uA a branch, fp >= 61 MHz at tt (50 at the slow
+  crossing) and 45 fF of pair drains on the diode node. Open: the row fc_mismatch (docs/records.md).
+- **core: Q 0.7148 at ff_hot with 5.5 um units.** Cause: the MIM's corner against the fixed loads (the
+  PGA's 100 fF). Fix: 5.6 um units, Q centred at tt.
+
 ## comparator
 
 - **comparator: a PMOS input pair (the plan's choice) made no decision at ss_cold** (exploratory
@@ -85,6 +143,23 @@ the run that showed them (bench, corner) and whether they come from the schemati
 - **comparator: 121 nA idle at ff, 85 C** (exploratory deck, clk low). Cause: pfet_01v8 at
   W = 1 L = 0.15 leaks 57 nA a device at ff, 85 C (0.42 um wide: 4 nA); two sat off in the latch.
   Fix: L = 0.35 for every small PMOS (2 pA): i_idle_na = 0.64 at ff_hot.
+
+Second build (the corners issue: a stage ahead of the StrongARM, WR-1; exploratory decks in /tmp,
+schematic):
+
+- **a preamplifier pair straight on the plates was slow or weak.** At 0.6 V common mode an
+  nfet_01v8_lvt pair had no room for a tail at ss, -40 C; a pfet_01v8_lvt pair with resistor loads gave
+  3.5x (2.6x at ff_hot) at 7.5-8.7 fF in, and its cascode sat in triode at ff_hot. Fix: pfet_01v8_lvt
+  source followers (well on the source) ahead of an nfet_01v8_lvt pair at 0.9-1.2 V: 5.9x a stage,
+  1.6 fF on each plate.
+- **22 ns decision at 1 mV at ss_cold** (in-place deck). Cause: the StrongARM's input reset to vcm was
+  kicked to 0.55 V by the clock, and the winning side discharged slowly through a weakly-on pair. Fix:
+  reset to vk, a follower's copy at 1.0-1.2 V: 1.9 ns (2.6 ns at ff_hot).
+- **5.7 nA in power-down at ff_hot.** Cause: pfet_01v8_lvt current units. Fix: standard-Vt units
+  (0.38 nA).
+- **the comparator bench's search read missing results** ("+16 mV read as 0" while outp was 1). Cause: in
+  ngspice a vector, or a `let` counter, made in one transient run is gone after the next. Fix: values
+  carried in shell variables and .csparam times, start values checked before anything is printed.
 
 ## iselp_cal (logic and its d_cosim model)
 
@@ -158,3 +233,37 @@ the run that showed them (bench, corner) and whether they come from the schemati
   Cause: the StrongARM's kickback and input phase on a node held only by C_R and the ota; its bench
   feeds it from stiff sources. Not fixed here: a smaller pair with offset cancellation, or a
   preamplifier, belongs to the corners issue; listed in signoff/pending.
+
+Second build (integration of the corners issue's blocks, whole-circuit benches, schematic):
+
+- **wake: the bias part was measured on the bias node's voltage** with a fixed 2 mV band (1% of a tail
+  at gm/Id 5.5), which the new chain's other tail devices do not share. Fix: a probe tail unit on `bias`
+  in the wake bench (its own supply, so its current stays out of the power figure); the first run showed
+  the old wake's tails 172% above final as locked rose (WR-5).
+- **whole circuit: "Timestep too small" 0.3 us after en** (wake and main, tt and ss_cold, the first
+  symmetrical ota). Cause: at en the ota's pp/pn (the output sources' node) dips to -0.26 V as `bias`
+  falls from vdda, coupled through the W = 16 cascode's gate, and the cascode well's junction diode
+  (sky130_fd_pr__model__parasitic__diode_pd2nw, PB 0.535, FC 0.5) passes FC*PB, where its capacitance
+  formula changes. Found by removing the diodes (a test only) and by tying the cascode's body to vdda
+  (runs, but A0 57.7 dB at ff_hot). Fix: see the ota.
+- **main: run 2's operating point at ss_cold was the bias chain's zero-current state** (bias = vdda) while
+  run 1 had locked at code 53; .nodesets from run 1's end did not move it. Fix: see the bias chain.
+
+## layout (the drawn core)
+
+- **tap contacts too close** (first DRC, 44 of licon.2): guard rings of devices of unequal height abutted,
+  so their contact rows overlapped out of step. Fix: rings shared only between devices of one well and one
+  height, others 0.6 um apart.
+- **via2 too close** (via2.2, m2.2): a dummy's gate and source/drain stubs 0.395 um apart on one track each
+  had a via2. Fix: an m2 bridge to a same-net neighbour within 0.85 um.
+- **m3 under its minimum area** (m3.6) where spines landed on the lanes. Fix: 0.33 x 0.76 um pads.
+- **LVS: OTA2's B-pair halves open** (63 nets against 61): in OTA2 inb_n and out_p are both voutp, and the
+  port spines were keyed by the core's net. Fix: spines keyed by the block's own port.
+- **v1 to vout coupling of 33-49 fF** (first extraction): the MIM channels' track order put v1p beside
+  voutp. Fix: v1p v1n vssa voutp vssa voutn, mirrored from channel to channel (about 13 fF; v1p and v1n
+  86 / 86 fF to vssa).
+- **extracted Q 0.748 at tt against 0.700 on the schematic** (a q deck on the extraction). Cause: wiring
+  ten times the estimated loads (v1p/v1n 327/344 fF, voutp/voutn 262/285 fF), more of it on C2 than on
+  C1, and a lower mirror pole (dp/dn 42/48 fF). Fix, partial: pairs right above the mirrors (dp/dn 31/39
+  fF), quiet lanes, a vssa shield between voutp and voutn: Q 0.739; the rest by re-centring C1/C2 on the
+  extraction (see the ota and core).
