@@ -9,6 +9,10 @@
 *        buffer on it), boost low; the current settles within 1% after the ramp ends.
 * The DAC code is the mid code (32) from kit buffers. meas.bench_post startup prints
 * t_start_en_us, t_start_ramp_us and t_start_us, the worse of the two.
+* Before run 1, a plain .op of the same circuit with en high (its DC value) and boost low: the chain must have
+* one operating point, the running one (its start-up holds no state that only a transient sets); the deck
+* prints op_tail_err_pct, the probe tail's current at that .op against run 1's final value (-100 if the .op
+* found the zero-current state).
 .include spice/iselp.spice
 .include spice/iselp_bias.spice
 .include spice/iselp_core.spice
@@ -18,7 +22,7 @@
 vdda vdda 0 pwl(0 {vdd*(1-ramp)} {t_ramp} {vdd})
 vdrv vdrv 0 {vdd}
 * en, boost and the code bits from kit buffers: in run 2 the en buffer sits on the ramping supply
-ven  en_s 0 pwl(0 {vdd*ramp} {t_en} {vdd*ramp} {t_en+1n} {vdd})
+ven  en_s 0 dc {vdd} pwl(0 {vdd*ramp} {t_en} {vdd*ramp} {t_en+1n} {vdd})
 xden en_s 0 0 en_sup en_sup en sky130_fd_sc_hd__buf_2
 ven_sup en_sup 0 pwl(0 {vdd*(1-ramp)} {t_ramp} {vdd})
 vbst bst_s 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd*(1-ramp)} {t_en+t_boost} {vdd*(1-ramp)} {t_en+t_boost+1n} 0)
@@ -55,6 +59,8 @@ cpgan voutn 0 100f
 
 .control
 set num_threads=1
+op
+let itp_op = i(vtp)
 run
 wrdata start_en.dat -i(vdda) v(en)
 * the tail current from en (t_en = 1 us) to within 1% of its final value (at 109.9 us); 0 if it never
@@ -68,6 +74,8 @@ if etp_max > 0.01
   let t_tail_us = (ttp - 1u)*1e6
 end
 print t_tail_us
+let op_tail_err_pct = (op1.itp_op/itp_fin - 1)*100
+print op_tail_err_pct
 alterparam ramp=1
 reset
 run

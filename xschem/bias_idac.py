@@ -47,8 +47,8 @@ Core: Ic = n*UT*ln(8)/R with R = 8 units of 40 um (0.33 Mohm). Ic is twice the f
 (ng: 36 NMOS gates, pg: the PMOS mirror) set the start-up time; NMOS L = 1 halves ng's capacitance.
 Supply: NMOS cascodes Mc5/Mc6 hold M6's drain at ng's level (0.6 % from 1.62 to 1.98 V in the first cut).
 Iu (the DAC's unit current) scales as 1/R: adding or removing R units is the one number that rescales every tail.
-Start-up: s is charged to vdda while en = 0 (and follows vdda through C1 on a supply ramp); M13 pulls pg down while s is high
-and en = 1 (M14); M15 (nfet_01v8_lvt on ng) discharges s: its low threshold lets go of pg near the operating point at every
+Start-up: s is charged to vdda while en = 0 (and follows vdda through C1 on a supply ramp) and held up statically by the weak
+Mspu stack while ng2 is low; M13 pulls pg down while s is high and en = 1 (M14); M15 (nfet_01v8_lvt on ng) discharges s: its low threshold lets go of pg near the operating point at every
 corner (a standard-Vt M15 held pg down until ng overshot its final value at ss, -40 C, docs/failures.md).
 en = 0: pg to vdda, ng, ng2, da and gct to vssa, no current.""", 0.3)
 for y, (k, n) in zip(range(-300, 0, 30), [("ipin", "en"), ("ipin", "boost"), ("opin", "iref"), ("iopin", "cg"), ("iopin", "ioff"), ("iopin", "vdda"), ("iopin", "vssa")]):
@@ -85,6 +85,12 @@ s.mos(1900, 150, "M11", "nfet_01v8", 0.42, 0.15, "ng", "enb", "vssa", "vssa")
 s.mos(1900, 300, "M16", "nfet_01v8", 0.42, 0.15, "ng2", "enb", "vssa", "vssa")
 s.text(2060, -160, "start-up: M12 precharges s while en = 0; C1 (100 fF) couples s to vdda on a supply ramp;\\nM13 (L = 4) pulls pg down while s is high and en = 1 (M14); M15 (lvt, gate ng) discharges s")
 s.mos(2100, 0, "M12", "pfet_01v8", 0.42, 0.35, "s", "en", "vdda", "vdda")
+s.text(2060, -420, """static start-up: Mspu0..3, four pfet_g5v0d10v5 W/L = 0.42/20 in series, gates on ng2, hold s up while the core is off
+(ng2 near 0: a few tens of nA) and let go once it runs (VSG = vdda - ng2 below the thick oxide's threshold), so that the
+zero-current state is no operating point and a plain .op finds the running core; M15 sinks what is left (docs/failures.md)""")
+spn = ["vdda", "sp1", "sp2", "sp3", "s"]
+for j in range(4):
+    s.mos(2100 + 200 * j, -250, f"Mspu{j}", "pfet_g5v0d10v5", 0.42, 20, spn[j + 1], "ng2", spn[j], "vdda")
 s.cap(2300, 0, "C1", 7, 7, "vdda", "s")
 s.mos(2100, 150, "M13", "nfet_01v8", 0.42, 4, "pg", "s", "sx", "vssa")
 s.mos(2100, 300, "M14", "nfet_01v8", 0.42, 0.15, "sx", "en", "vssa", "vssa")
