@@ -5,8 +5,8 @@ ISELP core: differential response at the mid code (fc, f0, Q, H0), supply curren
 * DR-3: .noise from the differential source, 1 kHz to 1 MHz, input-referred (an estimate from
 * .noise): noise.dat (density) and noise_total.txt (each device's integrated rms, ngspice's
 * noise2 plot) for meas.noise; the deck prints vn_uvrms, integrated here by trapezoids in log f
-* as meas.noise.integrated_rms does, and the shares of the main groups (npct_<group>, % of the
-* input-referred power).
+* as meas.noise.integrated_rms does. The core is simulated as drawn (its extraction, whose devices
+* are numbered, not named): the shares of the ota's device groups come from benches/ota.sp.
 * Latch test (docs/failures.md, a false state with every filter node near vdda): a second core
 * (XLT, inputs at vcm through 1 kohm a side, PGA load) is enabled at 0.5 us with v1 and vout held
 * at its supply by bench clamps (1 kohm), released at 4 us; lt_vout_cm_err_mv and lt_v1_cm_err_mv
@@ -54,8 +54,8 @@ Clln lvoutn 0 100f
 Vclmp clmp 0 dc 1 pwl(0 1 4u 1 4.002u 0)
 Sl1 vddl lvoutp clmp 0 swcl
 Sl2 vddl lvoutn clmp 0 swcl
-Sl3 vddl xlt.x1.v1p clmp 0 swcl
-Sl4 vddl xlt.x1.v1n clmp 0 swcl
+Sl3 vddl xlt.v1p clmp 0 swcl
+Sl4 vddl xlt.v1n clmp 0 swcl
 .model swcl sw vt=0.5 vh=0 ron=1k roff=1e12
 
 .control
@@ -68,15 +68,15 @@ let ipd_core_na = -ipd*1e9
 print ipd_core_na
 let iq_core_ua = -iavg*1e6
 meas tran vocm avg v(voutp) from=8u to=12u
-meas tran v1cm avg v(xdut.x1.v1p) from=8u to=12u
+meas tran v1cm avg v(xdut.v1p) from=8u to=12u
 let vout_cm_v = vocm
 let v1_cm_v = v1cm
 print iq_core_ua vout_cm_v v1_cm_v
 * latch test: both common modes back at vcm once the clamps are released
 meas tran lt_vocm avg v(lvoutp) from=10u to=12u
 meas tran lt_vocmn avg v(lvoutn) from=10u to=12u
-meas tran lt_v1cm avg v(xlt.x1.v1p) from=10u to=12u
-meas tran lt_v1cmn avg v(xlt.x1.v1n) from=10u to=12u
+meas tran lt_v1cm avg v(xlt.v1p) from=10u to=12u
+meas tran lt_v1cmn avg v(xlt.v1n) from=10u to=12u
 meas tran lt_vhi max v(lvoutp) from=1u to=4u
 let lt_clamped_v = lt_vhi
 let lt_vout_cm_err_mv = abs((lt_vocm + lt_vocmn)/2 - v(vcm)[0])*1e3
@@ -97,26 +97,5 @@ let vn_uvrms = sqrt(mean(trap)*(nf-1))*1e6
 print vn_uvrms
 setplot noise2
 print all > noise_total.txt
-* shares of the input-referred power by group (integrated rms of each device, squared)
-let vt2 = inoise_total^2
-let npct_src = 100*(inoise_total_rsp^2 + inoise_total_rsn^2)/vt2
-foreach o xota1 xota2
-  let gp = 0
-  foreach d xma1 xma2 xmb1 xmb2 xmpf0p xmpf1p xmph1p xmph2p xmpf0n xmpf1n xmph1n xmph2n xmpkp xmpkn
-    let gp = gp + "inoise_total.m.xdut.x1.{$o}.{$d}.msky130_fd_pr__pfet_01v8_lvt"^2
-  end
-  let gpair = 0
-  foreach d xma1 xma2 xmb1 xmb2
-    let gpair = gpair + "inoise_total.m.xdut.x1.{$o}.{$d}.msky130_fd_pr__pfet_01v8_lvt"^2
-  end
-  let gn = 0
-  foreach d xmndp xmndn xmnop xmnon xmnjp xmnjn xmnkp xmnkn xmxp xmxn
-    let gn = gn + "inoise_total.m.xdut.x1.{$o}.{$d}.msky130_fd_pr__nfet_01v8_lvt"^2
-  end
-  let npct_{$o}_pairs = 100*gpair/vt2
-  let npct_{$o}_pmos_rest = 100*(gp - gpair)/vt2
-  let npct_{$o}_nmirror = 100*gn/vt2
-end
-print npct_src npct_xota1_pairs npct_xota1_nmirror npct_xota1_pmos_rest npct_xota2_pairs npct_xota2_nmirror npct_xota2_pmos_rest
 .endc
 .end

@@ -6,7 +6,8 @@
 * the IP's power); the inputs reach the IP through 1 kohm per side; each output carries the
 * PGA's 100 fF.
 * en rises at t_en, falls at t_pd and rises again at t_wake (by default after the run). rst_dc
-* and en_dc are the two pins' levels at an operating point (a later run's .op, .ac, .noise).
+* and en_dc are the two pins' levels at an operating point (a later run's .op, .ac, .noise) and
+* their waveforms' first values: where Newton fails, ngspice's fallback steps a transient from them.
 .param t_rst=0.5u t_en=1u t_pd=1 t_wake=2 tclk=62.5n rst_dc=0 en_dc=0
 
 vdda  vdda 0 {vdd}
@@ -21,9 +22,9 @@ rvref vref_s vref 100
 * clock: 16 MHz, inverted by a kit inverter on its way to the pin
 vclk  clk_s 0 pulse(0 {vccd} 0 1n 1n {tclk/2-1n} {tclk})
 xdclk clk_s 0 0 vdrv vdrv clk sky130_fd_sc_hd__inv_2
-vrst  rst_s 0 dc {rst_dc} pwl(0 0 {t_rst} 0 {t_rst+1n} {vccd})
+vrst  rst_s 0 dc {rst_dc} pwl(0 {rst_dc} {t_rst} {rst_dc} {t_rst+1n} {vccd})
 xdrst rst_s 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_2
-ven   en_s 0 dc {en_dc} pwl(0 0 {t_en} 0 {t_en+1n} {vccd} {t_pd} {vccd} {t_pd+1n} 0 {t_wake} 0 {t_wake+1n} {vccd})
+ven   en_s 0 dc {en_dc} pwl(0 {en_dc} {t_en} {en_dc} {t_en+1n} {vccd} {t_pd} {vccd} {t_pd+1n} 0 {t_wake} 0 {t_wake+1n} {vccd})
 xden  en_s 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
 vcal  cal_s 0 dc 0
 xdcal cal_s 0 0 vdrv vdrv cal sky130_fd_sc_hd__buf_2

@@ -21,7 +21,8 @@ ISELP ota: Gm per pair, A0, mirror pole, excess phase, DTMOS operating point, no
 * Figures: gm_ratio_pct gm_a_us gm_b_us gm_a_c0_us gm_a_c63_us a0_db fp_mhz xphase_deg; per pair device
 *   (a1 a2 b1 b2) vsg_<d>_v id_<d>_na gmid_<d> (1/V, gate and well together) isw_<d>_na
 *   isw_<d>_pct; the mirror's nodes vdp_v (diode gate), vyp_v (output mirror's drain, under
-*   its cascode), vpp_v (output source node), vpair_sd_v (pair A's source-drain); in_out_pa
+*   its cascode), vpp_v (output source node), vpair_sd_v (pair A's source-drain), ifl_na (the
+*   start-up level clamp's leak into pp), imxp_na imxn_na (the common-mode sinks); in_out_pa
 *   (pA/rtHz, differential output current) and vn_in_nv (nV/rtHz) at 100 kHz with npct_<group>
 *   (share of the output noise power); iq_ua (ota), iq_cmfb_ua; cm0_err_mv and cm_err_mv (no
 *   swing, and worst over +-150 mV a side, from a slow transient).
@@ -126,9 +127,14 @@ let vyp_v = v(xdut.yp)
 let vpp_v = v(xdut.pp)
 let vpair_sd_v = v(xdut.sa) - v(xdut.dp)
 let vcmc_v = v(cmc)
+* start-up level clamp (nfet follower, gate en) on pp: must be off once running
+let ifl_na = abs(@m.xdut.xmflp.msky130_fd_pr__nfet_01v8[id])*1e9
+* the common-mode sinks' currents (the output sources' surplus over the mirrors)
+let imxp_na = abs(@m.xdut.xmxp.msky130_fd_pr__nfet_01v8_lvt[id])*1e9
+let imxn_na = abs(@m.xdut.xmxn.msky130_fd_pr__nfet_01v8_lvt[id])*1e9
 print vsg_a1_v vsg_a2_v vsg_b1_v vsg_b2_v id_a1_na id_a2_na id_b1_na id_b2_na
 print gmid_a1 gmid_a2 gmid_b1 gmid_b2 isw_a1_na isw_a2_na isw_b1_na isw_b2_na
-print isw_a1_pct isw_a2_pct isw_b1_pct isw_b2_pct vdp_v vyp_v vpp_v vpair_sd_v vcmc_v
+print isw_a1_pct isw_a2_pct isw_b1_pct isw_b2_pct vdp_v vyp_v vpp_v vpair_sd_v vcmc_v ifl_na imxp_na imxn_na
 
 * --- Gm of pair A, its excess phase and the mirror pole
 ac dec 40 100 1g
@@ -175,14 +181,17 @@ print in_out_pa vn_in_nv
 let n_pair_a = "onoise.m.xdut.xma1.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xma2.msky130_fd_pr__pfet_01v8_lvt"^2
 let n_pair_b = "onoise.m.xdut.xmb1.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmb2.msky130_fd_pr__pfet_01v8_lvt"^2
 let n_tails = "onoise.m.xdut.xmta1.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmta2.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmtb1.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.xdut.xmtb2.msky130_fd_pr__pfet_01v8_lvt"^2
-let n_mirror = "onoise.m.xdut.xmndp.msky130_fd_pr__nfet_01v8_lvt"^2 + "onoise.m.xdut.xmndn.msky130_fd_pr__nfet_01v8_lvt"^2 + "onoise.m.xdut.xmnop.msky130_fd_pr__nfet_01v8_lvt"^2 + "onoise.m.xdut.xmnon.msky130_fd_pr__nfet_01v8_lvt"^2
+let n_mirror = 0
+foreach d xmndp0 xmndp1 xmndn0 xmndn1 xmnop0 xmnop1 xmnon0 xmnon1
+  let n_mirror = n_mirror + "onoise.m.xdut.{$d}.msky130_fd_pr__nfet_01v8_lvt"^2
+end
 let n_mirror_casc = "onoise.m.xdut.xmnkp.msky130_fd_pr__nfet_01v8_lvt"^2 + "onoise.m.xdut.xmnkn.msky130_fd_pr__nfet_01v8_lvt"^2
 let n_mirror_res = 0
-foreach r xrdp xrdn xrop xron
+foreach r xrdp0 xrdp1 xrdn0 xrdn1 xrop0 xrop1 xron0 xron1
   let n_mirror_res = n_mirror_res + "onoise_r.xdut.{$r}.rbody"^2 + "onoise_r.xdut.{$r}.rhead"^2
 end
 let n_psrc = 0
-foreach d xmpf0p xmpf1p xmph1p xmph2p xmpf0n xmpf1n xmph1n xmph2n
+foreach d xmpf0p xmpf1p xmph1p xmph2p xmph3p xmpf0n xmpf1n xmph1n xmph2n xmph3n
   let n_psrc = n_psrc + "onoise.m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt"^2
 end
 let n_cmsink = "onoise.m.xdut.xmxp.msky130_fd_pr__nfet_01v8_lvt"^2 + "onoise.m.xdut.xmxn.msky130_fd_pr__nfet_01v8_lvt"^2

@@ -28,10 +28,9 @@
 
 set OTA_ROWS {
   { {TA  pl 2 8 2 {sa vdda sa} {bias bias}            1 vdda}
-    {TB  pl 2 8 2 {sb vdda sb} {bias bias}            1 vdda}
-    {F1  pl 2 8 2 {pp vdda pn} {bias bias}            1 vdda} }
-  { {FP  pl 2 8 3 {pp vdda mfp pp} {bias bias bias}   1 vdda}
-    {FN  pl 2 8 3 {pn vdda mfn pn} {bias bias bias}   1 vdda} }
+    {FP  pl 2 8 5 {pp vdda mfp mqp pp vdda} {bias bias bias bias bias} 1 vdda} }
+  { {TB  pl 2 8 2 {sb vdda sb} {bias bias}            1 vdda}
+    {FN  pl 2 8 5 {pn vdda mfn mqn pn vdda} {bias bias bias bias bias} 1 vdda} }
   { {DA  pl 5.5 0.55 2 {vdda vdda vdda} {vdda vdda}   g vdda}
     {A1a pl 5.5 0.55 2 {sa dp sa} {ina_p ina_p}       g ina_p}
     {A2a pl 5.5 0.55 2 {sa dn sa} {ina_n ina_n}       g ina_n}
@@ -65,14 +64,17 @@ set OTA_ROWS {
     {L6  n 0.42 1 2 {sa vssa sb} {enb enb}            1 sub}
     {L8  n 0.42 1 2 {xp vssa xn} {enb enb}            1 sub}
     {L10 n 0.42 1 2 {yp vssa yn} {enb enb}            1 sub}
+    {FL  n 0.42 1 2 {pp vdda pn} {en en}              - sub}
     {MX  nl 0.5 1 2 {yp vssa yn} {cmc cmc}            1 sub}
     {R   res 0.35 8 10 {vssa vssa vssa vssa vssa ron rdn rop rdp vssa}
                        {vssa _dp _op _dn _on _on _dn _op _dp vssa}}
     {IP  p 0.42 0.5 1 {enb vdda} {en}                 1 vdda}
-    {CH  p 0.42 1 2 {mfp vdda mfn} {en en}            1 vdda} }
+    {CH  p 0.42 1 2 {mfp vdda mfn} {en en}            1 vdda}
+    {CQ  p 0.42 1 2 {mqp vdda mqn} {en en}            1 vdda} }
 }
-# OTA: row 0, the tail units MTA1/2, MTB1/2 and the output sources MPF1P/MPF1N (W 2 L 8 each);
-# row 1, the output sources MPF0 | MPH1 - MPH2 (cascoded) as one 3-finger stack a side;
+# OTA: rows 0 and 1, the tail units (W 2 L 8 each): row 0 pair A's tail MTA1/2 and the output
+#   sources of out_p as one 5-finger stack MPF0P | MPH1P - MPH2P - MPH3P (a third of a unit) |
+#   MPF1P, row 1 pair B's tail MTB1/2 and the same stack of out_n (7 fingers a row);
 # row 2, the DTMOS pairs A (MA1, MA2) and B (MB1, MB2), W 22 nf 4 each as two halves of nf 2
 #   in their own wells, common centroid D A1 A2 B1 B2 B2 B1 A2 A1 D (vdda dummies), and the
 #   output cascodes MPKP, MPKN (W 16 as 4 fingers of 4, each in its own well on its source);
@@ -80,9 +82,10 @@ set OTA_ROWS {
 #   the degenerated mirrors MND*/MNO* in common centroid (W 1 as two halves of 0.5, dummies at
 #   both ends) and the clamps MCL2/MCL3 of dp, dn;
 # row 4, the other power-down clamps MCL* (pairs on a shared vssa column), MIN, the
-#   cmfb-driven sinks MXP/MXN, the mirrors' res_high_po (L 16 as two halves of 8 in series,
+#   cmfb-driven sinks MXP/MXN, the mirrors' res_high_po (two strips of L 8 in series each,
 #   interdigitated in the mirrors' order, dummy strips at both ends), the enable inverter's
-#   pfet MIP and the pull-ups MCHP/MCHN.
+#   pfet MIP and the pull-ups MCHP/MCHN, MCHQP/MCHQN; the start-up level clamps MFLP/MFLN
+#   (nfet followers from vdda, gate en) beside the clamps.
 
 set CMFB_ROWS {
   { {CZ  mim 24 24 1 {vssa} {cz}                      - cap}
@@ -97,15 +100,15 @@ set CMFB_ROWS {
     {IN  n 0.42 0.5 1 {enb vssa} {en}                 1 sub}
     {L0  n 0.42 1 2 {s1 vssa s2} {enb enb}            1 sub}
     {L2  n 0.42 1 2 {dmp vssa cmc} {enb enb}          1 sub}
-    {RZ  res 0.35 9 10 {cz _1 _1 _2 _2 _3 _3 _4 _4 cmc}
-                       {_a _a _b _b _c _c _d _d _e _e} } }
+    {RZ  res 0.35 9 14 {cz _1 _1 _2 _2 _3 _3 _4 _4 _5 _5 _6 _6 cmc}
+                       {_a _a _b _b _c _c _d _d _e _e _f _f _g _g} } }
 }
 # CMFB: row 0, the loop's zero and start-charge capacitors CZ (24 x 24, to vssa) and CK
-#   (15 x 15 in the schematic, drawn 9.375 x 24: the same area, the row's height, LVS compares
+#   (9.375 x 24, the row's height, as in the schematic; LVS compares
 #   a MIM's area); row 1, the sense pairs MC1A/MC1B and MC2A/MC2B (W 2 L 4, a pair on its
 #   shared source, in its own well on that source), MIP and the pull-ups MCH1/MCH2; row 2, the
 #   cascoded tails MT1A - MT1B, MT2A - MT2B; row 3, the mirror MND - MNM (W 3 L 3), MIN, the
-#   clamps MCL0..3 and RZ (L 90 as ten strips of 9 in series).
+#   clamps MCL0..3 and RZ (fourteen strips of L 9 in series, as in the schematic).
 
 # Block ports: the block's net -> the core's net (iselp_core.spice: XOTA1, XOTA2, XCMFB1/2).
 set OTA1_PORTS {ina_p vinp ina_n vinn inb_p voutn inb_n voutp out_p v1p out_n v1n cmc cmc1 bias bias en en vdda vdda vssa vssa}
@@ -113,20 +116,22 @@ set OTA2_PORTS {ina_p v1p ina_n v1n inb_p voutn inb_n voutp out_p voutp out_n vo
 set CMFB1_PORTS {out_p v1p out_n v1n vcm vcm cmc cmc1 bias bias en en vdda vdda vssa vssa}
 set CMFB2_PORTS {out_p voutp out_n voutn vcm vcm cmc cmc2 bias bias en en vdda vdda vssa vssa}
 
-# The core's lanes (m4, bottom to top) between the MIM array and the blocks: a quiet lane (a
-# supply, vcm, en) between the two sides of each integrator's nets, whose coupling would add to
-# C2 and C1; ports labelled on their left ends. CMFB1's and CMFB2's spines share columns, so
+# The core's lanes (m4, bottom to top) between the MIM array and the blocks; ports labelled on
+# their left ends. vout's wiring is the part of C2 that does not follow the MIM over the cap
+# corners (it widens Q's spread), so voutp and voutn lie 1.4 apart (empty lanes _s*) with vssa
+# between them; v1p and v1n lie side by side (their coupling adds to C1, which narrows it). CMFB1's and CMFB2's spines share columns, so
 # each of CMFB2's nets (voutp, voutn, cmc2) lies two lanes or more under CMFB1's.
-set LANES {voutp vssa voutn vdda v1p vcm v1n en cmc2 bias cmc1 vinp vinn}
+set LANES {voutp _s1 vssa _s2 voutn _s3 vdda vcm v1p v1n en cmc2 bias cmc1 vinp vinn}
 set PORTS {vinp vinn voutp voutn vcm bias en vdda vssa}
 
-# MIM array (spice/iselp_core.spice): C1 = 28 units (v1p/v1n, halves antiparallel), C2 = 12
-# units (voutp/voutn), unit 5.6 x 5.6 um, in a 5 x 8 common-centroid grid inside a dummy ring.
-set UNIT 5.6
-set N1 28
-set N2 12
-set MR 5
-set MC 8
+# MIM array (spice/iselp_core.spice): C1 = 26 units (v1p/v1n, halves antiparallel), C2 = 10
+# units (voutp/voutn), unit 5.245 x 5.245 um, in a 4 x 9 grid inside a dummy ring: C2 one block
+# at the top centre, C1 around it (counts and unit set on the extracted core's Q and fc).
+set UNIT 5.245
+set N1 26
+set N2 10
+set MR 4
+set MC 9
 
 # ---------------------------------------------------------------------------------------------
 # Drawing helpers (um). Track pitch 0.65 (m3 0.35 wide), spine pitch 0.7 (m2 0.3 wide), lane
@@ -371,8 +376,8 @@ load iselp_core -force
 
 # ---- the top row: OTA1, OTA2 (ports down to the lanes below them); at the right, CMFB1 over
 # CMFB2, the lanes ending at their spines (CMFB1's ports come down to them, CMFB2's up)
-set b1 [block o1_ $OTA_ROWS $OTA1_PORTS 18.0 0.0 0]
-set b2 [block o2_ $OTA_ROWS $OTA2_PORTS [expr {[lindex $b1 3] + 18.5}] 0.0 0]
+set b1 [block o1_ $OTA_ROWS $OTA1_PORTS 19.3 0.0 0]
+set b2 [block o2_ $OTA_ROWS $OTA2_PORTS [expr {[lindex $b1 3] + 19.7}] 0.0 0]
 set b3 [block c1_ $CMFB_ROWS $CMFB1_PORTS [expr {[lindex $b2 3] + 12.0}] 0.0 1]
 set b4 [block c2_ $CMFB_ROWS $CMFB2_PORTS [expr {[lindex $b2 3] + 12.0}] [expr {[lindex $b3 1] - 2.0}] 1]
 foreach b [list $b1 $b2 $b3 $b4] { puts "block $b" }
@@ -388,7 +393,7 @@ proc lane {n} { global ylane0 LANES LP; return [expr {$ylane0 + [lsearch $LANES 
 # right of each unit column, m4 stubs from the plates to the tracks, m4 buses above the array.
 # Rules that set the pitches: capm to unrelated metal3 >= 1.34 um, metal3 wider than 3 um
 # 0.4 um from other metal3.
-set trk0 7.9
+set trk0 [expr {$UNIT + 2.3}]
 set tw 0.40
 set tp 0.75
 # each channel: C1's nets side by side, vssa, C2's nets with a vssa shield between them (their
@@ -396,29 +401,36 @@ set tp 0.75
 # from channel to channel so that p and n sides see the same neighbours
 set mnets {v1p v1n vssa voutp voutn}
 proc order {c} { return [expr {$c % 2 ? {v1n v1p vssa voutn vssa voutp} : {v1p v1n vssa voutp vssa voutn}}] }
-array set mlanek {v1p 0 v1n 1 vssa 2 voutp 3 voutn 4}
+array set mlanek {v1p 0 v1n 1 vssa 2 voutn 4 voutp 6}
 set px [expr {$trk0 + 5*$tp + $tw + 1.14}]
-set py 7.2
+set py [expr {$UNIT + 1.6}]
 set ymim [expr {($MR+2)*$py + 1.0}]
 set ox 5.6
-set oy [expr {$ylane0 - 1.2 - 4*$LP - $ymim}]
-set pairs {}
-for {set i 0} {$i < $MR} {incr i} { for {set j 0} {$j < $MC} {incr j} {
-  set m [list [expr {$MR-1-$i}] [expr {$MC-1-$j}]]
-  if {($i*$MC+$j) < ([lindex $m 0]*$MC+[lindex $m 1])} { lappend pairs [list $i $j] }
-}}
-# each pair of positions mirrored through the centre is one group (common centroid); C1a and
-# C1b alternate, the C2 pairs spread evenly among them
-set npair [llength $pairs]
-set n2p [expr {$N2/2}]
-set k2 0; set k1 0; set acc 0
-foreach p $pairs {
-  set acc [expr {$acc + $n2p}]
-  if {$acc >= $npair} { set acc [expr {$acc - $npair}]; set gname [expr {$k2 % 2 ? "C2b" : "C2a"}]; incr k2
-  } else { set gname [expr {$k1 % 2 ? "C1b" : "C1a"}]; incr k1 }
-  set grp([join $p ,]) $gname
-  set grp([expr {$MR-1-[lindex $p 0]}],[expr {$MC-1-[lindex $p 1]}]) $gname
+set oy [expr {$ylane0 - 1.2 - 6*$LP - $ymim}]
+if {$N1 + $N2 != $MR*$MC} { error "N1 + N2 must fill the MR x MC grid" }
+# C2 as one block at the top centre, next to the buses (short vout tracks in few channels: the
+# wiring on vout is the part of C2 that does not follow the MIM over the cap corners); C1 around
+# it. Positions go in slots mirrored about the vertical axis (a pair, or the centre column's
+# single when MC is odd; one group a slot, so each group's centroid lies on the axis), ranked
+# from the top row down and from the centre out; C2 takes the first N2 units. Within each array
+# a slot goes to the half (a or b) with fewer units so far, ties alternating, so the two halves
+# keep equal counts and nearly one centroid.
+set slots {}
+for {set i [expr {$MR-1}]} {$i >= 0} {incr i -1} {
+  if {$MC % 2} { lappend slots [list [list $i [expr {$MC/2}]]] }
+  for {set j [expr {($MC-1)/2 - ($MC % 2)}]} {$j >= 0} {incr j -1} {
+    lappend slots [list [list $i $j] [list $i [expr {$MC-1-$j}]]]
+  }
 }
+array set cnt {C1a 0 C1b 0 C2a 0 C2b 0}
+set tie 0
+foreach sl $slots {
+  set arr [expr {$cnt(C2a) + $cnt(C2b) < $N2 ? "C2" : "C1"}]
+  if {$cnt(${arr}a) < $cnt(${arr}b)} { set h a } elseif {$cnt(${arr}b) < $cnt(${arr}a)} { set h b
+  } else { set h [expr {$tie % 2 ? "b" : "a"}]; incr tie }
+  foreach pos $sl { set grp([join $pos ,]) $arr$h; incr cnt($arr$h) }
+}
+if {$cnt(C2a) != $N2/2 || $cnt(C2b) != $N2/2 || $cnt(C1a) != $N1/2} { error "array halves unequal: [array get cnt]" }
 array set top {C1a v1p C1b v1n C2a voutp C2b voutn D vssa}
 array set bot {C1a v1n C1b v1p C2a voutn C2b voutp D vssa}
 set used {}
@@ -435,9 +447,9 @@ for {set i -1} {$i <= $MR} {incr i} { for {set j -1} {$j <= $MC} {incr j} {
   lappend used [list [g $tx] $top($gname) [expr {$y0+0.8}]]
   # bottom plate (its m4 contact strip at the right): stub right, high, to the channel right
   set bx [expr {$x0 + $trk0 + [lsearch [order [expr {$j+1}]] $bot($gname)]*$tp + $tw/2}]
-  r metal4 [expr {$x0+$UNIT+1.4}] [expr {$y0+5.0}] [expr {$bx+0.2}] [expr {$y0+5.4}]
-  v3 $bx [expr {$y0+5.2}]
-  lappend used [list [g $bx] $bot($gname) [expr {$y0+5.2}]]
+  r metal4 [expr {$x0+$UNIT+1.4}] [expr {$y0+$UNIT-0.6}] [expr {$bx+0.2}] [expr {$y0+$UNIT-0.2}]
+  v3 $bx [expr {$y0+$UNIT-0.4}]
+  lappend used [list [g $bx] $bot($gname) [expr {$y0+$UNIT-0.4}]]
 }}
 foreach u $used {
   lassign $u x n y
@@ -459,13 +471,15 @@ foreach x [array names mlo] {
   r metal3 [expr {$x-$tw/2}] [expr {$mlo($x)-0.2}] [expr {$x+$tw/2}] [expr {$yb+0.2}]
   v3 $x $yb
   set mxmin [expr {min($mxmin,$x)}]; set mxmax [expr {max($mxmax,$x)}]
+  set n $mnet($x)
+  if {![info exists bxmin($n)] || $x < $bxmin($n)} { set bxmin($n) $x }
 }
 # the array's buses, and m3 risers at their right ends up to the core's lanes
 set k 0
 foreach n $mnets {
   set yb [expr {$ymim + $mlanek($n)*$LP}]
   set xc [expr {$mxmax + 1.0 + $k*0.8}]
-  r metal4 [expr {$mxmin-0.3}] [expr {$yb-0.2}] [expr {$xc+0.2}] [expr {$yb+0.2}]
+  r metal4 [expr {$bxmin($n)-0.3}] [expr {$yb-0.2}] [expr {$xc+0.2}] [expr {$yb+0.2}]
   set yl [expr {[lane $n] - $oy}]
   v3 $xc $yb
   v3 $xc $yl
@@ -490,6 +504,7 @@ foreach {pre ports} [list o1_ $OTA1_PORTS o2_ $OTA2_PORTS c1_ $CMFB1_PORTS c2_ $
 }
 # lanes, each from its leftmost connection to its rightmost; ports labelled at the left end
 foreach n $LANES {
+  if {[string index $n 0] eq "_"} continue
   set yl [lane $n]
   set x2 [expr {[tcl::mathfunc::max {*}$lanex($n)] + 0.3}]
   set x1 [expr {[lsearch $PORTS $n] >= 0 ? 0.0 : [tcl::mathfunc::min {*}$lanex($n)] - 0.3}]

@@ -6,7 +6,7 @@ S {}
 E {}
 T {cmfb: integrating common-mode feedback. Two differential pairs (out_p vs vcm, out_n vs vcm); the out-side currents feed the NMOS diode dmp, mirrored 1:1 onto cmc, where the vcm-side currents arrive: cmc integrates their difference on RZ + CZ and drives the ota's common-mode sinks (MX, gate cmc)} -400 -900 0 0 0.4 0.4 {}
 T {Loop sign: output CM up -> vcm-side current up and out-side current down -> cmc up -> the ota's sinks take more -> CM down. The integrator leaves no static error from the ota's current mismatch (the first cut's proportional loop left 29-143 mV over 8 seeds): what remains is the sense pairs' offset and the mirror's, /g_s (~5 uS): cm_err_mv <= 19.7 mV over 8 seeds at +-150 mV a side, <= 11.0 mV at rest (ota bench, tt, schematic).} -400 -860 0 0 0.25 0.25 {}
-T {Zero: RZ (res_high_po W=0.35 L=90, ~85 kohm) in series with CZ + CK (cap_mim_m3_1, ~1.65 pF) puts the loop's zero near 1.1 MHz, below the unity gains of 1.4-11 MHz (output loads from ~50 fF, the replica's hold, to ~250 fF, vout with the PGA); worst phase margin 50.6 deg (stab bench, ff_hot). RZ larger moves the cmc pole (RZ x the node's ~20 fF) into the loop; CZ smaller moves the zero up (47.6 deg with CZ 22 x 22 um).} -400 -830 0 0 0.25 0.25 {}
+T {Zero: RZ (fourteen res_high_po strips W=0.35 L=9 in series, ~130 kohm, as drawn) in series with CZ + CK (cap_mim_m3_1, ~1.65 pF) puts the loop's zero near 0.75 MHz, below the unity gains of 1.1-9 MHz (output loads from ~50 fF, the replica's hold, to the drawn core's vout and v1 with their wiring); worst phase margin 50.4 deg (stab bench, schematic with the drawn core's wiring, the replica's hold at ss_cold; ten strips left the core's v1 loop at 44.4 deg at ff_hot). RZ larger moves the cmc pole (RZ x the node's ~20 fF plus ~55 fF of wiring in the core) into the loop; CZ smaller moves the zero up.} -400 -830 0 0 0.25 0.25 {}
 T {Sense pairs pfet_01v8_lvt W=2 L=4 (8 um2: offset sigma ~3.9 mV a device; gm/Id ~13, so +-150 mV a side stays inside the pairs' range), well on the pair's common source (no junction on the ota's outputs). 0.74 uA at the mid code: each tail is two tail units in series (0.37 uA).} -400 -800 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=out_p}
 C {ipin.sym} -400 -570 0 0 {name=p2 lab=out_n}
@@ -76,11 +76,7 @@ C {lab_pin.sym} 180 50 0 0 {name=l41 lab=dmp}
 C {lab_pin.sym} 220 20 0 1 {name=l42 lab=cmc}
 C {lab_pin.sym} 220 80 0 1 {name=l43 lab=vssa}
 C {lab_pin.sym} 220 50 0 1 {name=l44 lab=vssa}
-T {loop zero: RZ from cmc to cz; CZ (24 x 24 um) from cz to vssa and CK (15 x 15 um) from cz to en (top plates on cz), ~1.65 pF together. CK (28% of it) is a start charge: en's rising edge lifts cz by ~0.28 vdda (0.45-0.55 V), near where cmc rests (0.45-0.58 V), so the output common mode is back within 1% 0.7-1.2 us after en (1.6-2.2 us with cz starting at vssa, the outputs running to vdda meanwhile)} 400 -160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 400 50 0 0 {name=RZ W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 20 0 1 {name=l45 lab=cmc}
-C {lab_pin.sym} 400 80 0 1 {name=l46 lab=cz}
-C {lab_pin.sym} 380 50 0 0 {name=l47 lab=vssa}
+T {loop zero: RZ from cmc to cz; CZ (24 x 24 um) from cz to vssa and CK (9.375 x 24 um, as drawn in the CMFB's row of capacitors) from cz to en (top plates on cz), ~1.65 pF together. CK (28% of it) is a start charge: en's rising edge lifts cz by ~0.28 vdda (0.45-0.55 V), near where cmc rests (0.45-0.58 V), so the output common mode is back within 1% 0.7-1.2 us after en (1.6-2.2 us with cz starting at vssa, the outputs running to vdda meanwhile)} 400 -160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 50 0 0 {name=CZ model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 20 0 1 {name=l48 lab=cz}
 C {lab_pin.sym} 600 80 0 1 {name=l49 lab=vssa}
@@ -125,6 +121,62 @@ C {lab_pin.sym} 980 -150 0 0 {name=l78 lab=enb}
 C {lab_pin.sym} 1020 -180 0 1 {name=l79 lab=cmc}
 C {lab_pin.sym} 1020 -120 0 1 {name=l80 lab=vssa}
 C {lab_pin.sym} 1020 -150 0 1 {name=l81 lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 50 0 0 {name=CK model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 50 0 0 {name=CK model=cap_mim_m3_1 W=9.375 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 20 0 1 {name=l900 lab=cz}
 C {lab_pin.sym} 700 80 0 1 {name=l901 lab=en}
+C {sky130_fd_pr/res_high_po.sym} 400 250 0 0 {name=RZ0 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 220 0 1 {name=l1001 lab=rz1}
+C {lab_pin.sym} 400 280 0 1 {name=l1002 lab=cz}
+C {lab_pin.sym} 380 250 0 0 {name=l1003 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 460 250 0 0 {name=RZ1 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 460 220 0 1 {name=l1004 lab=rz2}
+C {lab_pin.sym} 460 280 0 1 {name=l1005 lab=rz1}
+C {lab_pin.sym} 440 250 0 0 {name=l1006 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 520 250 0 0 {name=RZ2 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 220 0 1 {name=l1007 lab=rz3}
+C {lab_pin.sym} 520 280 0 1 {name=l1008 lab=rz2}
+C {lab_pin.sym} 500 250 0 0 {name=l1009 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 580 250 0 0 {name=RZ3 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 580 220 0 1 {name=l1010 lab=rz4}
+C {lab_pin.sym} 580 280 0 1 {name=l1011 lab=rz3}
+C {lab_pin.sym} 560 250 0 0 {name=l1012 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 640 250 0 0 {name=RZ4 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 640 220 0 1 {name=l1013 lab=rz5}
+C {lab_pin.sym} 640 280 0 1 {name=l1014 lab=rz4}
+C {lab_pin.sym} 620 250 0 0 {name=l1015 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 700 250 0 0 {name=RZ5 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 220 0 1 {name=l1016 lab=rz6}
+C {lab_pin.sym} 700 280 0 1 {name=l1017 lab=rz5}
+C {lab_pin.sym} 680 250 0 0 {name=l1018 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 760 250 0 0 {name=RZ6 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 760 220 0 1 {name=l1019 lab=rz7}
+C {lab_pin.sym} 760 280 0 1 {name=l1020 lab=rz6}
+C {lab_pin.sym} 740 250 0 0 {name=l1021 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 400 370 0 0 {name=RZ7 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 340 0 1 {name=l1022 lab=rz8}
+C {lab_pin.sym} 400 400 0 1 {name=l1023 lab=rz7}
+C {lab_pin.sym} 380 370 0 0 {name=l1024 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 460 370 0 0 {name=RZ8 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 460 340 0 1 {name=l1025 lab=rz9}
+C {lab_pin.sym} 460 400 0 1 {name=l1026 lab=rz8}
+C {lab_pin.sym} 440 370 0 0 {name=l1027 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 520 370 0 0 {name=RZ9 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 340 0 1 {name=l1028 lab=rz10}
+C {lab_pin.sym} 520 400 0 1 {name=l1029 lab=rz9}
+C {lab_pin.sym} 500 370 0 0 {name=l1030 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 580 370 0 0 {name=RZ10 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 580 340 0 1 {name=l1031 lab=rz11}
+C {lab_pin.sym} 580 400 0 1 {name=l1032 lab=rz10}
+C {lab_pin.sym} 560 370 0 0 {name=l1033 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 640 370 0 0 {name=RZ11 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 640 340 0 1 {name=l1034 lab=rz12}
+C {lab_pin.sym} 640 400 0 1 {name=l1035 lab=rz11}
+C {lab_pin.sym} 620 370 0 0 {name=l1036 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 700 370 0 0 {name=RZ12 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 340 0 1 {name=l1037 lab=rz13}
+C {lab_pin.sym} 700 400 0 1 {name=l1038 lab=rz12}
+C {lab_pin.sym} 680 370 0 0 {name=l1039 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 760 370 0 0 {name=RZ13 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 760 340 0 1 {name=l1040 lab=cmc}
+C {lab_pin.sym} 760 400 0 1 {name=l1041 lab=rz13}
+C {lab_pin.sym} 740 370 0 0 {name=l1042 lab=vssa}
