@@ -18,7 +18,7 @@ ISELP ota: Gm per pair, A0, mirror pole, excess phase, DTMOS operating point, no
 *   outputs held at vcm by its own probes: gm_ratio_pct = 100*(Gm2/Gm1 - 1) of pair A, the
 *   mismatch between two copies (the replica against the filter, design review DR-5); the bias
 *   master is common, as in the IP, so it cancels.
-* Figures: gm_ratio_pct gm_a_us gm_b_us gm_a_c0_us gm_a_c63_us a0_db fp_mhz xphase_deg; per pair device
+* Figures: gm_ratio_pct gm_a_us gm_b_us pair_match_pct gm_a_c0_us gm_a_c63_us a0_db fp_mhz xphase_deg; per pair device
 *   (a1 a2 b1 b2) vsg_<d>_v id_<d>_na gmid_<d> (1/V, gate and well together) isw_<d>_na
 *   isw_<d>_pct; the mirror's nodes vdp_v (diode gate), vyp_v (output mirror's drain, under
 *   its cascode), vpp_v (output source node), vpair_sd_v (pair A's source-drain), ifl_na (the
@@ -147,6 +147,7 @@ meas ac fp45 when pha=-45 fall=1
 let gma2 = mag(v(np2))
 meas ac gma20 find gma2 at=1k
 let gm_a_us = gma0*1e6
+set gm_a_s = "$&gm_a_us"
 set gma0s = "$&gma0"
 let xphase_deg = -pha1m
 let fp_mhz = fp45/1e6
@@ -159,7 +160,9 @@ ac dec 10 100 10k
 let gmb = mag(v(np))
 meas ac gmb0 find gmb at=1k
 let gm_b_us = gmb0*1e6
-print gm_b_us
+* pair B (the damping pair in OTA2) against pair A: all four pairs are equal, Q comes from C1:C2
+let pair_match_pct = 100*(gm_b_us/$gm_a_s - 1)
+print gm_b_us pair_match_pct
 * --- A0: the output admittance, outputs driven 1 V (AC) apart with the inputs at rest
 alter @Vdb[acmag]=0
 alter @Vsh[acmag]=1

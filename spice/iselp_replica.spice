@@ -59,31 +59,36 @@ xto1n  o_n  outp s1  s1b  vdda vssa tgate
 xtpp   vth_p outp pre preb vdda vssa tgate
 xtpn   vth_n outn pre preb vdda vssa tgate
 
-* ---- C_R: the filter's own MIM unit (cap_mim_m3_1 5.6 x 5.6 um, as C1 and C2 in iselp_core; design
-* review WR-2), so that the units' edge term moves C_R with C2 over the cap corners; two
-* antiparallel halves of equal counts, so each plate sees the same top/bottom mix. The lock is
-* Gm_r / C_Reff = r / (N * Tclk) (r = 18, N = 16, Tclk = 62.5 ns), so C_Reff = 2 Gm N Tclk / r,
-* about 0.97 pF at the code where the filter's cutoff is 1 MHz: the MIM plus the ota's outputs, the
-* switches and the comparator's inputs (1.6 fF a side). The count is set from the replica bench
-* (benches/replica.sp at tt: fc_pred_mhz, the cutoff that the lock gives, against the core's .ac at
-* the same code); the finer trim is the ladder's r.
-xcra0  outp outn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xcra1  outp outn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xcra2  outp outn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xcra3  outp outn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xcra4  outp outn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xcra5  outp outn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xcra6  outp outn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xcrb0  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xcrb1  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xcrb2  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xcrb3  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xcrb4  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xcrb5  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xcrb6  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-* estimated wire load: plates to the comparator and the switches (about 40 um of metal each)
-cwp    outp vssa 8f
-cwn    outn vssa 8f
+* ---- C_R: the filter's own MIM unit (cap_mim_m3_1 5.245 x 5.245 um, as C1 and C2 in iselp_core;
+* design review WR-2), 12 units in two antiparallel halves, so each plate sees the same top/bottom mix,
+* and a copy of vout's other loads (DR-2: C_R has the composition of C2tot). The lock is
+* Gm_r / C_Reff = r / (N * Tclk) (r = 121/7 = 17.29 from the ladder, N = 16, Tclk = 62.5 ns). About a
+* third of C2tot is not MIM: the PGA's 100 fF a side and vout's wiring (the drawn core's extraction),
+* which keep their value over the cap corners while the MIM moves +-11%; a C_R of MIM alone moved the
+* lock 2.6% / -3.3% against the core at ss_cold / ff_hot (replica bench). So the plates carry the same
+* share of fixed capacitance: the count is 12 units, and r (the ladder) is the fine trim, both set from
+* the replica bench at tt (fc_pred_mhz against the core's .ac at the same code).
+xcra0  outp outn sky130_fd_pr__cap_mim_m3_1 w=5.245 l=5.245
+xcra1  outp outn sky130_fd_pr__cap_mim_m3_1 w=5.245 l=5.245
+xcra2  outp outn sky130_fd_pr__cap_mim_m3_1 w=5.245 l=5.245
+xcra3  outp outn sky130_fd_pr__cap_mim_m3_1 w=5.245 l=5.245
+xcra4  outp outn sky130_fd_pr__cap_mim_m3_1 w=5.245 l=5.245
+xcra5  outp outn sky130_fd_pr__cap_mim_m3_1 w=5.245 l=5.245
+xcrb0  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.245 l=5.245
+xcrb1  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.245 l=5.245
+xcrb2  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.245 l=5.245
+xcrb3  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.245 l=5.245
+xcrb4  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.245 l=5.245
+xcrb5  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.245 l=5.245
+* a copy of vout's wiring, drawn as the plates' routing when the replica is drawn (estimated from the
+* drawn core's extraction: voutp-voutn 60 fF, voutp/voutn 109/139 fF to vssa, taken as 124 fF a side)
+cwpn   outp outn 60f
+cwp    outp vssa 124f
+cwn    outn vssa 124f
+* a copy of the PGA's input load on vout (the fixture's 100 fF a side), drawn as routing to vssa
+* beside the plates (estimated)
+cpgp   outp vssa 100f
+cpgn   outn vssa 100f
 * estimated wire load: ota outputs to the switches
 cwop   o_p  vssa 5f
 cwon   o_n  vssa 5f

@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {ladder: res_high_po string from vref to vssa, 144 units of Ru (about 0.74 kohm) in all:
-54 | 17 | 2 | 17 | 54 from the top. For vref = 1.2 V: vth_p/vth_n = 0.6 V +- 0.150 V (Vth = 36/144 vref = 0.300 V),
-vs_p/vs_n = 0.6 V +- 8.33 mV (Vs = 2/144 vref = 16.7 mV), r = Vth/Vs = (2*17 + 2)/2 = 18 from unit counts alone.
-The 36 units that set r are identical devices (W = 5.73, L = 12: 69 um^2, each head on the same side);
-the two outer 54-unit sections only set Vth's size and the 0.6 V centre, so each is two plain resistors.
-Tap impedance about 36 Ru = 27 kohm (tt) at the vs taps, string current 11 uA; en = 0 opens the string (no current,
+T {ladder: res_high_po string from vref to vssa: outer | 57 | 7 | 57 | outer from the top, the middle 121 units of Ru
+(W = 8, L = 5.44: 43.5 um^2, about 221 ohm, each head on the same side) and each outer section two plain resistors of
+about 181.5 Ru. For vref = 1.2 V: vth_p/vth_n = 0.6 V +- 0.150 V (Vth = 121/484 vref = 0.300 V), vs_p/vs_n = 0.6 V
++- 8.7 mV (Vs = 7/484 vref), r = Vth/Vs = 121/7 = 17.29 from unit counts alone: r carries the replica's fine trim
+(design review WR-2: C_R is 12 units of the filter's MIM unit; the lock's cutoff is r*C_R/(2*sqrt(2)*N*Tclk*C2tot)).
+Tap impedance about 27 kohm (tt) at the vs taps, string current 11 uA; en = 0 opens the string (no current,
 taps at vref). pol = 1 swaps vs_p <-> vs_n and vth_p <-> vth_n through tgates.} -200 -560 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=vref}
 C {ipin.sym} -200 -270 0 0 {name=p2 lab=en}
@@ -20,28 +20,28 @@ C {opin.sym} -120 -150 0 0 {name=p6 lab=vth_p}
 C {opin.sym} -120 -120 0 0 {name=p7 lab=vth_n}
 C {iopin.sym} -200 -90 0 0 {name=p8 lab=vdda}
 C {iopin.sym} -200 -60 0 0 {name=p9 lab=vssa}
-T {top: 2 x 27 Ru (W = 1.41, L = 113.6)} 60 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 0 0 0 {name=R1[1:0] W=1.41 L=113.6 model=res_high_po spiceprefix=X mult=1}
+T {top: 2 x 90.75 Ru (W = 1.41, L = 87)} 60 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 0 0 0 {name=R1[1:0] W=1.41 L=87 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -30 0 1 {name=l1 lab=vref,ot}
 C {lab_pin.sym} 100 30 0 1 {name=l2 lab=ot,thp}
 C {lab_pin.sym} 80 0 0 0 {name=l3 lab=vssa}
-T {17 units: thp to sp} 260 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R2[16:0] W=5.73 L=16 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 -30 0 1 {name=l4 lab=thp,ua[15:0]}
-C {lab_pin.sym} 300 30 0 1 {name=l5 lab=ua[15:0],sp}
+T {57 units: thp to sp} 260 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R2[56:0] W=8 L=5.44 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 -30 0 1 {name=l4 lab=thp,ua[55:0]}
+C {lab_pin.sym} 300 30 0 1 {name=l5 lab=ua[55:0],sp}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vssa}
-T {2 units: sp to sn} 460 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=R3[1:0] W=5.73 L=16 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 500 -30 0 1 {name=l7 lab=sp,mid}
-C {lab_pin.sym} 500 30 0 1 {name=l8 lab=mid,sn}
+T {7 units: sp to sn} 460 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=R3[6:0] W=8 L=5.44 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 500 -30 0 1 {name=l7 lab=sp,um[5:0]}
+C {lab_pin.sym} 500 30 0 1 {name=l8 lab=um[5:0],sn}
 C {lab_pin.sym} 480 0 0 0 {name=l9 lab=vssa}
-T {17 units: sn to thn} 660 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=R4[16:0] W=5.73 L=16 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 700 -30 0 1 {name=l10 lab=sn,ub[15:0]}
-C {lab_pin.sym} 700 30 0 1 {name=l11 lab=ub[15:0],thn}
+T {57 units: sn to thn} 660 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=R4[56:0] W=8 L=5.44 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 -30 0 1 {name=l10 lab=sn,ub[55:0]}
+C {lab_pin.sym} 700 30 0 1 {name=l11 lab=ub[55:0],thn}
 C {lab_pin.sym} 680 0 0 0 {name=l12 lab=vssa}
-T {bottom: 2 x 27 Ru} 860 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=R5[1:0] W=1.41 L=113.6 model=res_high_po spiceprefix=X mult=1}
+T {bottom: 2 x 90.75 Ru} 860 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=R5[1:0] W=1.41 L=87 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -30 0 1 {name=l13 lab=thn,ob}
 C {lab_pin.sym} 900 30 0 1 {name=l14 lab=ob,nb}
 C {lab_pin.sym} 880 0 0 0 {name=l15 lab=vssa}
