@@ -67,11 +67,19 @@ meas tran ipd avg i(Vcore) from=18u to=20u
 let ipd_core_na = -ipd*1e9
 print ipd_core_na
 let iq_core_ua = -iavg*1e6
+* each node's common mode (both sides averaged) and the cmfb's control nodes: a cmc near vssa means
+* the ota's common-mode sinks are off and the loop has lost control
 meas tran vocm avg v(voutp) from=8u to=12u
+meas tran vocmn avg v(voutn) from=8u to=12u
 meas tran v1cm avg v(xdut.v1p) from=8u to=12u
-let vout_cm_v = vocm
-let v1_cm_v = v1cm
-print iq_core_ua vout_cm_v v1_cm_v
+meas tran v1cmn avg v(xdut.v1n) from=8u to=12u
+meas tran cmc1 avg v(xdut.cmc1) from=8u to=12u
+meas tran cmc2 avg v(xdut.cmc2) from=8u to=12u
+let vout_cm_v = (vocm + vocmn)/2
+let v1_cm_v = (v1cm + v1cmn)/2
+let cmc1_v = cmc1
+let cmc2_v = cmc2
+print iq_core_ua vout_cm_v v1_cm_v cmc1_v cmc2_v
 * latch test: both common modes back at vcm once the clamps are released
 meas tran lt_vocm avg v(lvoutp) from=10u to=12u
 meas tran lt_vocmn avg v(lvoutn) from=10u to=12u

@@ -15,10 +15,10 @@ Run 2 is taken at the held code only if the DAC sees that code and the two nodes
 1's (the same circuit, the same mismatch draw); otherwise the bench fails (design review DR-13).
 It prints `name = value` lines for signoff, and exits non-zero when a run or a figure fails.
 
-Two settings serve the recorded make targets (docs/records.md), never CI: ISELP_LOGIC names
+Three settings serve the recorded make targets (docs/records.md), never CI: ISELP_LOGIC names
 another compiled model of the logic (a path under the project, such as the search with its
-settle window doubled), and ISELP_RESP_TEMP takes run 2 at another temperature (C), for the held
-code's drift.
+settle window doubled), ISELP_CAL_END_US moves run 1's end (28 us) for such a slower search, and
+ISELP_RESP_TEMP takes run 2 at another temperature (C), for the held code's drift.
 """
 
 import os
@@ -66,7 +66,11 @@ def compose(title, logic, bench, root, params=""):
     parts.append(text.replace("$ROOT", root))
     parts += [f'.include "{os.path.join(root, "benches/fixture.spice")}"', params]
     with open(os.path.join(root, bench)) as stream:
-        parts.append(stream.read())
+        text = stream.read()
+    if os.environ.get("ISELP_CAL_END_US") and bench == "benches/main_cal.sp":
+        end = float(os.environ["ISELP_CAL_END_US"])
+        text = text.replace("at=27.9u", f"at={end - 0.1:g}u").replace(".tran 2n 28u", f".tran 2n {end:g}u")
+    parts.append(text)
     return "\n".join(parts + [".end", ""])
 
 

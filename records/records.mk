@@ -1,8 +1,10 @@
 # ISELP recorded runs (design review DR-5, DR-7, DR-9, DR-12, WR-1, WR-6, WR-7, and the crossings):
 # long runs outside CI, whose results, failures too, go into docs/records.md with the run that made
 # them. Each writes its folder under build/records/ and its summary (signoff's table) there.
-#   make record-dr5        30 mismatch seeds at tt: main (code, fc), the replica's lock against the
-#                          core (fc_pred_mhz), the comparator in place (offset_mv), two otas' Gm ratio
+#   make record-dr5        30 mismatch seeds at tt: the replica's lock against the core at one code
+#                          (fc_pred_mhz), the comparator in place (offset_mv), two otas' Gm ratio, the
+#                          core's Q, H0 and common modes;
+#                          main's code and fc per sample are the sign-off's fc_mismatch (8 seeds)
 #   make record-settle     main with the search's settle window doubled (DR-7)
 #   make record-drift      the code held from a lock at -40 C, its response at 85 C, and back (DR-9)
 #   make record-mismatch   8 mismatch seeds of main at ss_cold and ff_hot (DR-12)
@@ -16,10 +18,10 @@ REC = signoff sim $(RECORDS)
 
 .PHONY: record-dr5 record-settle record-drift record-mismatch record-wr6 record-trace record-crossings
 record-dr5: all
-	$(REC) main replica comparator ota --corner tt --samples 30 -j $(REC_JOBS) --out build/records/dr5
+	$(REC) replica comparator ota core --corner tt --samples 30 -j $(REC_JOBS) --out build/records/dr5
 
 record-settle: all build/iselp_cal_cosim_settle2x.vvp
-	ISELP_LOGIC=build/iselp_cal_cosim_settle2x.vvp $(REC) main --corner tt,ss_cold,ff_hot --samples 0 \
+	ISELP_LOGIC=build/iselp_cal_cosim_settle2x.vvp ISELP_CAL_END_US=40 $(REC) main --corner tt,ss_cold,ff_hot --samples 0 \
 	  -j $(REC_JOBS) --out build/records/settle2x
 
 record-drift: all
