@@ -7,81 +7,95 @@ weak inversion, gate tied to their own n-well. A replica integrator, a StrongARM
 SystemVerilog successive-approximation loop trim a 6-bit bias DAC each time the MCU enables it;
 the code is held through power-down, so a warm wake skips the search.
 
-This is the first whole circuit: every block as transistors at the typical corner, the logic in
-ngspice's d_cosim. The corners, the drawn core, the real-number model and the logic's flow
-follow (signoff/pending lists what is open).
+Every block is on transistors, the logic in ngspice's d_cosim, over the specification's three
+corners and mismatch; the filter core (OTA1, OTA2, both CMFBs and the MIM array) is drawn in Magic,
+and every bench that holds the core simulates its extraction. The real-number model, the logic's
+own sign-off bench and its flow follow (signoff/pending lists what is open, each with its reason).
 
 ## Block diagram
 
 ```
- vinp/vinn --1k--> +------------------ iselp_core ------------------+--> voutp/voutn (PGA 100 fF/side)
-                   | OTA1: A(vin) + B(-vout) -> C1 (v1)               |
-                   | OTA2: A(v1)  + B(-vout) -> C2 (vout)             |
-                   | CMFB1, CMFB2 (0.6 V); C1tot = 2.1 C2tot (MIM)    |
-                   +------------------------^-------------------------+
- bias (PTAT) -> idac: Iu*(64 + code) -> PMOS master -> `bias` -> every tail (core, replica)
- vref -> ladder (r = Vth/Vs = 18) -> replica integrator (ota, cmfb, C_R, chop) -> StrongARM
-                                                  cmp <-----------------------------+
+ vinp/vinn --1k--> +------------------ iselp_core (drawn) -------------+--> voutp/voutn (PGA 100 fF/side)
+                   | OTA1: A(vin) + B(-vout) -> C1 (v1), 26 MIM units    |
+                   | OTA2: A(v1)  + B(-vout) -> C2 (vout), 10 MIM units  |
+                   | CMFB1, CMFB2 (integrating, 0.6 V)                   |
+                   +------------------------^----------------------------+
+ bias (PTAT + CTAT offset) -> idac: Iu*(44 + code) -> PMOS master (3 tail units) -> `bias` -> every tail
+ vref -> ladder (r = Vth/Vs = 121/7) -> replica integrator (ota, cmfb, C_R = 12 MIM units, chop)
+            -> auto-zeroed preamplifier + StrongARM --> cmp
  clk rst_n en cal -> iselp_cal (SAR, d_cosim) -> code[5:0] boost rep_* cmp_clk locked range_err
 ```
 
-Blocks (ports and targets in docs/blocks.md): xschem leaf cells `ota`, `cmfb`, `bias`, `idac`,
-`ladder`, `comparator`, `tgate` (xschem/); hand-written SPICE levels above them (spice/):
-`iselp_core`, `iselp_replica`, `iselp` (the top, with the kit's sky130_fd_sc_hd cells as the
-logic's interface); the logic `rtl/iselp_cal.sv`.
+Blocks (ports, sizes and the range budget in docs/blocks.md): xschem leaf cells `ota`, `cmfb`,
+`bias`, `idac`, `ladder`, `comparator`, `tgate` (xschem/; bias, idac and comparator are written
+by their generators beside them); hand-written SPICE levels above them (spice/): `iselp_core`,
+`iselp_bias`, `iselp_replica`, `iselp` (the top, with the kit's sky130_fd_sc_hd cells as the
+logic's interface); the logic `rtl/iselp_cal.sv`; the core's layout `layout/iselp_core.tcl`.
 
 ## Results
 
-Every figure below comes from one CI run (`.ci/run` on a clean clone: `signoff run
-signoff/iselp.toml`, 16 minutes on 8 cores, including the tests), on the schematic: the cells'
-SPICE netlists and the hand-written levels with estimated wire loads, the logic in d_cosim. No
-layout is drawn yet and no figure comes from the model. The verdict is SIGNOFF OPEN: every miss
-is on signoff/pending.
+Every figure below comes from one CI run: `.ci/run` on a clean clone of the commit that adds
+docs/records.md (`signoff run signoff/iselp.toml` and `signoff/iselp_core.toml`, 42 minutes on 8
+cores, tests included). Every bench that holds the filter core (main, noise, wake, thd, core,
+replica, startup, and stab with the extraction's wiring lumped) simulates the drawn core's
+extraction; signoff's table marks those figures "schematic" because the other blocks are
+simulated from their netlists. The blocks' own benches (ota, idac, ladder, comparator) are on
+the schematic. The logic runs in d_cosim. No figure comes from the model, which is not built
+yet. The verdicts are SIGNOFF OPEN for iselp (every miss on signoff/pending) and SIGNOFF PASS for
+iselp_core (DRC, LVS, extraction, core_thd and its planted layout fault).
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| fc_tt: cutoff after calibration, typical | 0.95..1.05 MHz | 0.978 | | | main | met |
-| fc: cutoff after calibration | 0.95..1.05 MHz | 0.978 | 0.938 | 1.024 | main | open: ss_cold out of the DAC's range |
-| fc_mismatch: 8 samples at tt | 0.95..1.05 MHz | 0.875 to 1.018, 3 outside | | | main | open |
-| fc_2pct (stretch) | 0.98..1.02 MHz | 0.978 | 0.938 | 1.024 | main | missed (gates nothing) |
-| held code, range_err | range_err = 0 | 32, 0 | 63, 1 | 9, 0 | main | open at ss_cold |
-| f0, Q at the held code | | 0.979 MHz, 0.706 | 0.948 MHz, 0.700 | 1.014 MHz, 0.714 | main | |
-| cold_start: en to locked | <= 40 us | 24.5 | 24.5 | 24.5 | main | met |
-| warm_wake: output within 1% | <= 5 us | 1.76 | 2.30 | 2.17 | wake | met |
-| thd: 60 mVpp, 100 kHz, extracted core | < 1 % | 0.40 | 0.56 | 0.32 | thd | open: schematic only, the core is not drawn |
-| noise: input-referred, 1 kHz..1 MHz | < 200 uVrms | 108 | (91) | (124) | noise | met (row at tt) |
-| power: enabled and locked | < 36 uW | 26.8 | | | wake | met (row at tt) |
-| pd_current: power-down, vdda | < 100 nA | | | 10.3 | wake | met (row at ff_hot) |
-| cmfb_stability: worst CMFB loop | >= 45 deg | 65.9 | 65.7 | 65.5 | stab | met |
-| bias_startup: en or supply ramp to 1% | <= 5 us | 3.28 | 3.52 | 3.04 | startup | met |
+| fc_tt: cutoff after calibration, typical | 0.95..1.05 MHz | 0.9995 | | | main | met |
+| fc: cutoff after calibration | 0.95..1.05 MHz | 0.9995 | 0.9908 | 0.9956 | main | met |
+| fc_mismatch: 8 samples at tt | 0.95..1.05 MHz | 0.403 to 1.050, 6 of 8 outside | | | main | open: unmet after three attempts (docs/records.md) |
+| fc_2pct (stretch) | 0.98..1.02 MHz | 0.9995 | 0.9908 | 0.9956 | main | met |
+| held code, spare LSB | | 19, 19 | 39, 24 | 6, 6 | main | |
+| f0, Q at the held code | | 1.000 MHz, 0.707 | 1.003 MHz, 0.699 | 0.987 MHz, 0.713 | main | |
+| cold_start: en to locked | <= 40 us | 25.5 | 25.5 | 25.5 | main | met |
+| warm_wake: output within 1% | <= 5 us | 1.57 | 2.19 | 2.03 | wake | met |
+| thd: 60 mVpp, 100 kHz | < 1 % | 0.394 | 0.528 | 0.316 | thd | met |
+| noise: input-referred, 1 kHz..1 MHz | < 200 uVrms | 135 | | | noise | met (row at tt) |
+| power: enabled and locked | < 36 uW | 32.5 | | | wake | met (row at tt) |
+| pd_current: power-down, vdda | < 100 nA | | | 24.3 | wake | met (row at ff_hot) |
+| cmfb_stability: worst CMFB loop | >= 45 deg | 53.4 | 50.4 | 47.4 | stab | met |
+| bias_startup: en or supply ramp to 1% | <= 5 us | 2.01 | 4.70 | 2.00 | startup | met |
 | logic_power, ip_power_uw (goal) | < 36 uW | | | | flow | open: not built |
 | model_match, model_trimmed | <= 3 %, <= 5 % | | | | model | open: not built |
 | logic_bench, logic_reset | 0 | | | | rtl | open: not built (the logic's own Icarus tests pass in `make test`) |
 | logic_setup, logic_hold, logic_route | >= 0 ns, 0 | | | | flow | open: not built |
+| core_thd (iselp_core.toml) | < 1 % | | | | thd on the core alone | met (SIGNOFF PASS) |
 
-The project's own rows, the tests that the design review of the plan names (docs/review.md):
+The project's own rows, the tests that the design reviews name (docs/review.md):
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| core_q (DR-2) | 0.700..0.714 | 0.7063 | 0.6999 | 0.7145 | core | open |
-| ota_fp (DR-1) | >= 50 MHz | 62.2 | 71.3 | 54.3 | ota | met |
-| ota_a0 (DR-11) | >= 60 dB | 61.8 | 64.3 | 59.2 | ota | open |
-| ota_vsg_hot at 85 C (DR-10) | <= 0.40 V | 0.160 | 0.230 | 0.090 | ota | met |
-| ota_junction_hot at 85 C (DR-10) | <= 1 % of Id | 0.004 | 0.020 | 0.001 | ota | met |
-| range (DR-6) | range_err = 0 | 0 | 1 | 0 | main | open |
-| idac_dnl (DR-6) | +-0.5 LSB | 0.009 | 0.004 | 0.016 | idac | met |
-| ladder_ratio (DR-8) | 17.9..18.1 | 18.000 | 18.000 | 18.000 | ladder | met |
-| cmp_offset (DR-8), sigma of 8 samples | <= 1 mV | 0.64 | | | comparator | met |
-| replica_precharge (DR-8) | +-0.1 % | -0.002 | 0.002 | 0.0003 | replica | met |
-| replica_lock (DR-1) | 0.99..1.01 MHz | 0.992 | 0.977 | 1.040 | replica | open |
-| logic_abort (SR-1): failures, en dropped at every clock of a search | 0 | 0 | | | logic | met (RTL in Icarus, no corner) |
-| logic_en_pulse (SR-2): failures, 40 ns en pulses and clk stopped in power-down | 0 | 0 | | | logic | met (RTL in Icarus, no corner) |
+| core_q (DR-2), extracted core | 0.700..0.714 | 0.7072 | 0.7001 | 0.7140 | core | met |
+| ota_fp (DR-1) | >= 50 MHz | 60.2 | 62.7 | 58.3 | ota | met |
+| ota_pair_match (pair B against A) | +-1 % | 0.0000 | 0.0000 | 0.0000 | ota | met |
+| ota_a0 (DR-11) | >= 60 dB | 65.6 | 64.5 | 61.3 | ota | met |
+| ota_vsg_hot at 85 C (DR-10) | <= 0.40 V | 0.172 | 0.240 | 0.102 | ota | met |
+| ota_junction_hot at 85 C (DR-10) | <= 1 % of Id | 0.005 | 0.026 | 0.001 | ota | met |
+| range (DR-6) | range_err = 0 | 0 | 0 | 0 | main | met |
+| idac_gmid (WR-4) | <= 10 /V | 7.30 | 9.57 | 5.97 | idac | met |
+| idac_gate (DR-7) | <= 5 pF | 4.12 | 4.19 | 4.07 | idac | met |
+| idac_dnl (DR-6) | +-0.5 LSB | 0.009 | 0.021 | 0.005 | idac | met |
+| ladder_ratio (DR-8) | 17.19..17.39 | 17.286 | 17.286 | 17.286 | ladder | met |
+| cmp_offset (WR-1), sigma of 8 samples in place | <= 1 mV | 0.22 | | | comparator | met |
+| cmp_in_place (WR-1): wrong decisions on plates >= 1 mV | 0 | 0 | 0 | 0 | main | met |
+| replica_precharge (DR-8) | +-0.1 % | -0.0005 | 0.0003 | -0.0014 | replica | met |
+| replica_lock (DR-1, WR-2) | 0.99..1.01 MHz | 1.0042 | 1.0045 | 1.0013 | replica | met |
+| wake_ready (WR-5): en to the bias within 1% with locked high | <= 5 us | 4.91 | 4.91 | 4.91 | wake | met |
+| wake_lock_bias (WR-5): the bias as locked rises | +-1 % | -0.18 | 0.50 | -0.10 | wake | met |
+| logic_abort (SR-1) | 0 | 0 | | | logic | met (RTL in Icarus, no corner) |
+| logic_en_pulse (SR-2) | 0 | 0 | | | logic | met (RTL in Icarus, no corner) |
 
-Other figures of the same run: the DTMOS pairs sit in weak inversion at the mid code, 771 nA a
-device at VSG 0.249 V with gm/Id 23.7 /V and a source-well current of 0.0018 nA (ota bench, tt);
-Gm 8.50 uS a pair (5.87 / 10.87 uS at the currents of codes 0 and 63); the largest noise
-contributors are OTA1's common-mode-controlled fold sinks, 10.6% of the input-referred power each
-(main, tt). The analog draws 14.8 uA at tt (startup bench).
+Beyond the three corners and the eight samples, the recorded runs (docs/records.md) show where the
+design falls short: under mismatch the otas' mirrors and sinks give fc from 0.3 to 1.05 MHz at
+ss_cold and ff_hot and a lost common mode in 3 of 30 cores; at the crossings where the
+capacitors' corner runs against the transistors', core_q and replica_lock leave their 1%; A0 is
+58.7 dB at ff, 1.62 V, 85 C; and the DAC's range has less than 4 spare LSB at ff, 1.98 V, -40 C.
+Each is on signoff/pending.
 
 ## Calibration and modes
 
@@ -92,10 +106,10 @@ cal. Locked or off, its flops see no clock edge.
 | mode | entered by | what happens |
 |---|---|---|
 | off | rst_n = 0 | everything cleared; no valid code |
-| cold start | en rises with no valid code, or cal rises while enabled | boost 1 us, bias and common mode 2 us, then six trials MSB first (settle 2 us, precharge C_R to +Vth 0.5 us, integrate -Vs for 16 clocks with the chop at 8, compare); the code is held and marked valid; locked rises 24.5 us after en (399 clocks). A search that ends at code 0 or 63 raises range_err |
+| cold start | en rises with no valid code, or cal rises while enabled | boost 2 us (the idac's master buffered), bias and common mode 2 us, then six trials MSB first (settle 2 us, precharge C_R to +Vth and auto-zero the comparator 0.5 us, integrate -Vs for 16 clocks with the chop at 8, compare); the code is held and marked valid; locked rises 25.5 us after en. A search that ends at code 0 or 63 raises range_err |
 | on | locked | filter and bias on; replica, ladder and comparator off; the logic's clock gated |
 | power-down | en = 0 | the en pin switches the analog off itself (bias to vdda, every bias and common-mode node clamped to a rail) and clears locked and the logic's mode state asynchronously, so a stopped clock or a 40 ns pulse on en is seen; the held code and its valid flag stay |
-| warm wake | en rises with a valid code, cal = 0 | boost 1 us, locked 1.4 us after en; no search |
+| warm wake | en rises with a valid code, cal = 0 | boost 2 us, locked 4.9 us after en, once the tails are within 1% at the slowest corner; no search |
 
 If en falls during a search, the search stops, the analog goes off, and the held code stays as it
 was before the search: invalid if there was none (the next en runs a new search), else the last
@@ -103,35 +117,51 @@ completed code (the next en is a warm wake with it). A trial code is never marke
 completed search replaces the held code. A cal that rises again during a search restarts it.
 
 The lock condition is Gm_r / C_R = r / (N * Tclk): the replica's two pairs (Gm_r = 2 Gm) ramp C_R
-from +Vth by -Vs, with r = Vth / Vs = 18 from the ladder and N = 16. The held code drifts with
-res_high_po's temperature coefficient once locked, so a change of temperature calls for cal
-(a recorded drift figure follows with the corners).
+(12 units of the filter's MIM unit) from +Vth by -Vs, with r = Vth / Vs = 121/7 from the ladder's
+unit counts and N = 16. The held code drifts with temperature once locked, so a change of
+temperature calls for cal (the recorded drift is in docs/records.md).
+
+## Layout
+
+![iselp_core as drawn](docs/iselp_core_layout.png)
+
+The filter core is drawn by layout/iselp_core.tcl (Magic, the kit's device generators for every
+transistor, resistor strip and MIM unit; common-centroid DTMOS pairs with dummies, interdigitated
+mirrors, one common-centroid MIM array with a dummy ring), 199 x 143 um. `make layout` writes the
+GDS and the LVS netlist under build/; signoff/iselp_core.toml holds its DRC, LVS, extraction and
+the row thd on the extraction, and signoff/iselp.toml simulates the extraction in every bench
+that holds the core. The PNG is written by layout/png.py from the GDS.
 
 ## Running it
 
 Tools the project needs, all on the machine it was built on: ngspice 45 (with d_cosim), xschem,
-Icarus Verilog, GNU make, Python 3 with NumPy, the sky130A kit under `PDK_ROOT`, and the sign-off
-command `signoff`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
-means every failure is on signoff/pending.
+Magic, Icarus Verilog, GNU make, Python 3 with NumPy, the sky130A kit under `PDK_ROOT`, and the
+sign-off command `signoff`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF
+OPEN` means every failure is on signoff/pending.
 
 On a fresh machine, from the project's folder:
 
     make sim-main CORNER=tt     # the main job: the whole circuit at typical, cold start to response
     make test                   # the project's tests (measurement code, logic)
 
-`make netlists` writes the cells' netlists to build/, `make logic` the logic for d_cosim,
-`make sim-BENCH CORNER=tt|ss_cold|ff_hot` runs one bench at one corner, and `make signoff`
-(or `.ci/run`, which CI calls) runs `signoff run` on every configuration in signoff/.
+`make netlists` writes the cells' netlists to build/, `make logic` the logic for d_cosim, `make
+layout` the core's GDS, `make sim-BENCH CORNER=tt|ss_cold|ff_hot` runs one bench at one corner,
+and `make signoff` (or `.ci/run`, which CI calls) runs `signoff run` on every configuration in
+signoff/. The recorded runs of the design reviews (long, outside CI) are `make record-dr5`,
+`record-settle`, `record-drift`, `record-mismatch`, `record-wr6`, `record-trace` and
+`record-crossings` (records/); their results are in docs/records.md.
 
 ## Layout of the project
 
 | folder | holds |
 |---|---|
-| xschem/ | leaf cells and their symbols |
-| spice/ | the core, the replica, the top level, the logic's d_cosim and held-state models |
+| xschem/ | leaf cells, their symbols, and the generators of bias, idac and comparator |
+| spice/ | the core, the bias chain, the replica, the top level, the logic's d_cosim and held-state models |
+| layout/ | the core's Magic script, its make rules and the PNG writer |
 | rtl/ | iselp_cal.sv and its make rules |
 | benches/ | ngspice decks, the bench fixture and the d_cosim wrapper |
-| meas/ | measurement code (response, settling, THD, loop gain) and the main bench's two runs |
-| tests/ | the project's tests; tests/logic holds the logic's Icarus benches |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| docs/ | blocks, the review table, design failures |
+| meas/ | measurement code (response, settling, THD, loop gain, traced search) and the main bench's two runs |
+| records/ | the recorded runs' configuration and make targets |
+| tests/ | the project's tests; tests/logic holds the logic's Icarus benches, tests/faults the planted faults |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| docs/ | blocks, the review table, design failures, recorded runs |

@@ -249,6 +249,36 @@ Second build (integration of the corners issue's blocks, whole-circuit benches, 
 - **main: run 2's operating point at ss_cold was the bias chain's zero-current state** (bias = vdda) while
   run 1 had locked at code 53; .nodesets from run 1's end did not move it. Fix: see the bias chain.
 
+Third build (the drawn core in every whole-circuit bench; runs named, extracted core unless said):
+
+- **main and noise simulated the schematic core** (the CI run that failed: fc_tt 1.233 MHz, and noise
+  contributors named by schematic device, xota1.xmnop0). Cause: the two command benches did not list
+  iselp_core in their cells, so signoff's netlist for them held no extraction and the include of
+  spice/iselp_core.spice gave the schematic core, which has no wiring since the core was re-centred on its
+  extraction. Fix: iselp_core in both cell lists: fc 0.9995 / 0.9908 / 0.9956 MHz at tt / ss_cold / ff_hot
+  (signoff sim signoff/iselp.toml main, one corner a run), the noise contributors now extraction devices.
+- **cmfb: the output common mode lost under mismatch** (core bench, 8 seeds, tt: signoff sim
+  signoff/iselp.toml core --samples 8). Seed 8: vout's common mode 0.497 V (103 mV low) with CMFB2's cmc
+  at 0.016 V, read by rerunning that seed's deck with probes on both sides and on cmc; v1's common mode
+  0.604 V. Over the 8 seeds Q spread 0.650 to 0.750 and H0 -0.14 to +0.69 dB. Cause: the output sources
+  carry 1/3 of a tail unit (17%) above the mirrored pair current, and the mismatch of the W = 0.5 L = 0.5
+  mirrors and the W = 0.5 L = 1 sinks can exceed it, so the sinks turn off and the loop has no control
+  left. The same mismatch is an input-referred offset of tens of mV (about 140 nA of mirror and sink
+  mismatch over 8.2 uS is 17 mV), a sizeable part of the DTMOS pairs' linear range, which lowers the
+  off-centre pair's Gm (next item). The
+  bench printed voutp alone as vout_cm_v, which hid the common mode; it now prints both nodes' common
+  mode and cmc1_v, cmc2_v. Not fixed here: a larger surplus costs power (36 uW limit, 32.5 uW now) and
+  noise; a larger mirror costs the 50 MHz pole (the ota section above). Open on signoff/pending with the
+  row fc_mismatch.
+- **ota: the input-referred offset collapses a filter under mismatch** (make record-mismatch, ss_cold
+  seed 5: fc 0.295 MHz, f0 0.598 MHz, Q 0.413 at code 44; the search itself was right, every decision).
+  Rerunning that seed's response deck with probes: both cmfb loops in control (cmc 0.59 V), but v1 sits
+  90 mV apart (v1p - v1n) and vout 34 mV, so OTA2's pair A works 90 mV off its centre, where a DTMOS pair
+  at -40 C has little Gm left. Cause: the ota's input-referred offset (mirrors and sinks of W = 0.5, over
+  a Gm of a few uS) is of the order of the pairs' linear range, and the filter's DC loop leaves OTA2's
+  whole offset on v1. Not fixed here: it needs matching in the mirrors that their 50 MHz pole does not
+  allow at these currents (the ota section above); open with the row fc_mismatch.
+
 ## layout (the drawn core)
 
 - **tap contacts too close** (first DRC, 44 of licon.2): guard rings of devices of unequal height abutted,

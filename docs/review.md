@@ -1,28 +1,29 @@
 # ISELP review table
 
-One line for each finding of the plan's design review (ISELP design review of the plan,
-DR-1 to DR-13) and for each case of the second review of the plan (SR-1, SR-2): the bench or test
-that covers it, and its status after the CI run named in the README's results table
-(schematic figures). "Typical"
-means the tt corner only; the corners and crossings follow in the next issue.
+One line for each finding of the plan's design review (ISELP design review of the plan, DR-1 to
+DR-13), for each case of its second review (SR-1, SR-2) and for each finding of the review of the
+whole circuit at typical (WR-1 to WR-7): the bench, row or recorded run that covers it, and its
+status. Figures are from the CI run named in the README's results table unless a recorded run
+(docs/records.md) is named; the core and every whole-circuit bench are on the drawn core's
+extraction, the blocks' own benches on the schematic.
 
 ## Design review of the plan
 
 | finding | what it asks | covered by | status |
 |---|---|---|---|
-| DR-1 excess phase moves the cutoff | ota prints fp and excess phase at 1 MHz; main prints f0 and Q beside fc; a core .ac at a fixed code against the replica's lock | benches ota, core, main | fp 62 MHz at tt (54 to 71 over the corners), excess phase 0.79 deg at 1 MHz; main prints f0 0.979 MHz and Q 0.706 beside fc 0.978 MHz (tt); the replica's lock gives 0.992 MHz against the core's .ac at the mid code (tt, within 1%), but 0.977 at ss_cold and 1.040 at ff_hot: open (pending). The planned phase-lead resistors widened Q's spread and were dropped (docs/failures.md) |
-| DR-2 unequal node loads skew Q | core .ac at a fixed code prints Q = 0.707 +- 1% on estimated loads (again on the extracted core later) | bench core | core Q 0.7063 at tt; 0.6999 at ss_cold and 0.7145 at ff_hot, just outside 1%: open (pending); the extracted core is not drawn yet |
-| DR-3 mirror noise | ota .noise with a per-device list; noise bench at tt, target <= 150 uVrms | benches ota, noise | the ota bench lists each device group's share (tt: controlled fold sinks 38%, fixed sinks 25%); main and noise: 108 uVrms input-referred at tt, within the 150 uVrms target |
+| DR-1 excess phase moves the cutoff | ota prints fp and excess phase at 1 MHz; main prints f0 and Q beside fc; a core .ac at a fixed code against the replica's lock | benches ota, core, main, replica; rows ota_fp, replica_lock | fp at least 58.3 MHz over the three corners (55.3 at the crossing ff_rc_high); main prints f0 and Q beside fc (f0 1.000 MHz, Q 0.707 at tt); the replica's lock against the core's .ac at the same code within 1% at the three corners (1.0013 to 1.0045 MHz); at the crossings ff_rc_high and ss_rc_low 0.958 and 1.049 MHz (make record-crossings): open on signoff/pending |
+| DR-2 unequal node loads skew Q | core .ac at a fixed code prints Q = 0.707 +- 1%, on the extracted core | bench core; row core_q | Q 0.7072 / 0.7001 / 0.7140 at tt / ss_cold / ff_hot on the extracted core: met, with little margin at the corners; 0.694 and 0.720 at the crossings ff_rc_high and ss_rc_low (make record-crossings): open on signoff/pending |
+| DR-3 mirror noise | ota .noise with a per-device list; noise bench at tt, target <= 150 uVrms | benches ota, noise | 135 uVrms input-referred at tt (noise, extracted core), within the 150 uVrms target; the ota bench lists each device group's share |
 | DR-4 logic clock power | clock gated at its root (dlclkp) when locked or off; the logic test counts gated clock edges while locked (0 expected); the flow's locked_power_uw | tests/test_logic.py (gate); flow not built yet | root clock gate in the RTL; the logic tests count 0 gated clock edges while locked and while off; the flow's locked_power_uw: not built (pending) |
-| DR-5 replica-to-filter Gm mismatch | ota over >= 30 seeds prints sigma of Gm(replica)/Gm(filter) (recorded make target); fc_mismatch from the first landing | row fc_mismatch (main, 8 samples at tt) | fc_mismatch at tt: 3 of 8 samples outside 5% (0.875 to 1.018 MHz): open (pending); the 30-seed make target: not built |
-| DR-6 DAC range | idac + ota at codes 0 and 63 prints the Gm span and the spare LSB at each end; main prints code and range_err | benches idac, main | ota bench: Gm 5.9 / 10.9 uS at the currents of codes 0 and 63 (tt, span 1.85); main prints code, range_err and spare_lsb: tt code 32, ff_hot code 9, ss_cold code 63 with range_err: open (pending) |
-| DR-7 bias node capacitance and step times | startup bench with the real idac and every tail; wake splits t_wake into bias and filter parts; main with the settle window doubled returns the same code | benches startup, wake, idac | startup: 3.3 / 3.5 / 3.0 us at tt / ss_cold / ff_hot, with the real idac and every tail; idac common gate 2.8 pF; wake prints t_bias_us beside t_wake_us; main with the settle window doubled: not built (pending) |
-| DR-8 ladder and comparator offset | a deck stopped after precharge shows < 0.1% error; comparator offset over seeds | benches ladder, comparator | precharge error -0.002% at tt (0.002% at the corners); comparator offset sigma over 8 seeds (row cmp_offset); the logic bench with comparator offsets: needs the model, not built |
-| DR-9 held code and the wake bench | wake starts from the state a long power-down leaves (every bias and CM node clamped to a rail); held-code drift recorded over temperature (make target) | bench wake | wake's power-down leaves `bias` at vdda and both outputs at 0 V (every node clamped), the state a long power-down leaves; t_wake 1.76 / 2.30 / 2.17 us; the drift make target: not built |
-| DR-10 DTMOS source-well junction | ota prints VSG and source-well current at every corner and at ss/85 C/1.62 V | bench ota | VSG at most 0.23 V and the source-well current at most 0.02% of Id at 85 C at every corner's process and supply (ss, 85 C, 1.62 V the worst) |
-| DR-11 finite gain and ramp delay | ota prints A0; the model predicts the lock error and the replica bench confirms it | bench ota; model not built yet | A0 61.8 dB at tt, 59.2 dB at ff_hot: open (pending); the replica bench prints the ramp's share of Vth (0.981 at the mid code, tt); the model's prediction: not built |
-| DR-12 mismatch only at typical | recorded make target with mismatch samples at ss_cold and ff_hot | not built yet | not built (pending) |
-| DR-13 response after the transient | main prints the code it measured the response at beside the held code, and fails the run when they differ | bench main | main runs the response in a second ngspice run at the held code and fails unless the DAC sees that code and the bias node and output offset match the calibration run's; it caught the response run with the analog off |
+| DR-5 replica-to-filter Gm mismatch | ota over >= 30 seeds prints sigma of Gm(replica)/Gm(filter) (recorded make target); fc_mismatch from the first landing | row fc_mismatch (main, 8 samples at tt); make record-dr5 (30 seeds) | Gm of one ota against another: sigma 5.0% over 30 seeds (make record-dr5); fc_mismatch: 0.403 to 1.050 MHz over 8 seeds at tt, 6 outside: open on signoff/pending after three recorded attempts (docs/records.md) |
+| DR-6 DAC range | idac + ota at codes 0 and 63 prints the Gm span and the spare LSB at each end; main prints code and range_err | benches idac, main; rows range, idac_dnl | DAC span 2.20 / 2.11 / 2.25 (idac bench); held codes 19 / 39 / 6 at tt / ss_cold / ff_hot, range_err 0 and the spare printed (main); under mismatch and over the allowed range: WR-3 below |
+| DR-7 bias node capacitance and step times | startup bench with the real idac and every tail; wake splits t_wake into bias and filter parts; main with the settle window doubled returns the same code | benches startup, wake, idac; rows bias_startup, idac_gate; make record-settle | start-up at most 4.70 us; the idac's common gate at most 4.19 pF; main with the settle window doubled: the same code at tt, ss_cold and ff_hot (19, 39, 6) (make record-settle) |
+| DR-8 ladder and comparator offset | a deck stopped after precharge shows < 0.1% error; comparator offset over seeds | benches ladder, replica, comparator; rows ladder_ratio, replica_precharge, cmp_offset | r = 17.286 (121/7) at every corner; precharge error within 0.01%; the comparator's residual offset in place, sigma 0.22 mV over 8 seeds (30 seeds: 0.73 mV, make record-dr5); the logic bench with comparator offsets needs the model, not built |
+| DR-9 held code and the wake bench | wake starts from the state a long power-down leaves (every bias and CM node clamped to a rail); held-code drift recorded over temperature (make target) | bench wake; make record-drift | wake's power-down leaves `bias` at vdda and both outputs at 0 V; warm wake at most 2.19 us; the held code's drift: a code held from one end of -40..85 C to the other keeps fc within 4.7% (0.953 to 1.045 MHz, ff) (make record-drift) |
+| DR-10 DTMOS source-well junction | ota prints VSG and source-well current at every corner and at ss/85 C/1.62 V | bench ota; rows ota_vsg_hot, ota_junction_hot | VSG at most 0.240 V and the source-well current at most 0.026% of Id at 85 C at each corner's process and supply (ss, 85 C, 1.62 V the worst) |
+| DR-11 finite gain and ramp delay | ota prints A0; the model predicts the lock error and the replica bench confirms it | bench ota; row ota_a0; model not built yet | A0 at least 61.3 dB at the three corners; 58.7 dB at the crossing ff_hot_lv (make record-crossings): open on signoff/pending; the model's prediction: not built |
+| DR-12 mismatch only at typical | recorded make target with mismatch samples at ss_cold and ff_hot | make record-mismatch | main over 8 seeds: ss_cold 0.295 to 1.039 MHz, ff_hot 0.481 to 1.046 MHz, 7 and 6 of 8 outside 5%; every search right, range_err = 0 (docs/records.md): open with the row fc_mismatch |
+| DR-13 response after the transient | main prints the code it measured the response at beside the held code, and fails the run when they differ | bench main | main runs the response in a second ngspice run at the held code and fails unless the DAC sees that code and the bias node and output offset match the calibration run's |
 
 ## Second review of the plan
 
@@ -30,3 +31,15 @@ means the tt corner only; the corners and crossings follow in the next issue.
 |---|---|---|---|
 | SR-1 interrupted recalibration leaves a trial code valid | the held code and its valid flag live apart from the SAR's trial register; a search cut short leaves the last completed code (or none) | row logic_abort (bench logic: tb_abort, en dropped at every clock of a cal search); tests/test_logic.py | held; fixed: a search cut short leaves the held code as it was (tests pass at every clock of a search) |
 | SR-2 gated logic misses a power-down | en = 0 clears locked and the mode state asynchronously, never the held code | row logic_en_pulse (bench logic: tb_pulse, 40 ns en pulses; tb_warm, clk stopped in power-down); tests/test_logic.py | held; fixed: en = 0 clears locked and the mode state asynchronously (tests: a 40 ns pulse on en between clock edges, clk stopped in power-down) |
+
+## Review of the whole circuit at typical
+
+| finding | what it asks | covered by | status |
+|---|---|---|---|
+| WR-1 the comparator on C_R decides wrongly | a stage between the plates and the StrongARM that keeps the kickback off the plates and moves C_R by less than 0.3%; offset cancelled; cmp_offset measured in place; a traced search at each corner | comparator (auto-zeroed two-stage preamplifier, 1.6 fF a side on the plates, 0.16% of C_R); rows cmp_offset (comparator bench on the replica), cmp_in_place (main: wrong decisions on plates >= 1 mV); make record-trace | fixed: residual offset sigma 0.22 mV over 8 seeds; no wrong decision at the three corners, the smallest right margin 1.2 mV (docs/records.md) |
+| WR-2 C_R from another MIM unit | C_R from the filter's unit, the trim in r, N or the unit count | iselp_replica (12 units of 5.245 um), ladder (r = 121/7); row replica_lock | fixed at the three corners (1.0013 to 1.0045 MHz); the rc crossings miss (DR-1 above) |
+| WR-3 the DAC's range | range for the corners and 3 sigma of bias mismatch with 4 LSB spare at each end; range budget in Gm; quantization within +-1% | docs/blocks.md (range budget); rows range, idac_dnl; make record-mismatch, make record-wr6 | span 2.11 to 2.25 (under 2.26); range_err = 0 at every run; spare: 6 at ff_hot, 3 at ff, 1.98 V, -40 C (make record-wr6) and 3 in one ff_hot mismatch seed (make record-mismatch): the low end is short, open on signoff/pending |
+| WR-4 topology | the specification's symmetrical current-mirror OTA (fp >= 50 MHz, A0 >= 60 dB) and a 6-bit binary DAC in strong inversion | ota and idac rebuilt; rows ota_fp, ota_a0, ota_pair_match, idac_gmid | fixed: fp and A0 as DR-1 and DR-11; units' gm/Id at most 9.57 /V (ss_cold) |
+| WR-5 a warm wake raises locked early | end or limit the boost; locked once the bias is within 1%; an own row at <= 5 us | boost 2 us on a buffered DAC master, locked 4.9 us after en; rows wake_ready, wake_lock_bias | fixed: ready at most 4.91 us, the bias within 0.50% as locked rises |
+| WR-6 three points of the allowed range | main at {ss, ff} x {1.62, 1.98 V} x {-40, 85 C}; range_err = 0 and fc within 5% | make record-wr6 | all eight end with range_err = 0 and fc 0.985 to 1.011 MHz; ff at 1.98 V and -40 C holds code 3, one LSB short of the 4 spare (WR-3) |
+| WR-7 the mismatch spread broken down | per sample, the replica's Gm/C_R against the filter's Gm/C, the comparator's decision error in place, the code step | make record-dr5 (30 seeds: replica, comparator, ota, core) with fc_mismatch's 8 main samples | ota copies sigma 5.0% over 30 seeds; the replica's lock against the core at one code 0.719 to 1.059 MHz (sigma 7.5%); the core alone f0 sigma 4.5%, Q sigma 0.028; the comparator in place sigma 0.73 mV, about a tenth of a code; the otas' mirror and sink mismatch is the spread (docs/records.md): open with fc_mismatch (docs/records.md) |

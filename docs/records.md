@@ -1,0 +1,166 @@
+# ISELP recorded runs
+
+The long runs that the design reviews ask for (ISELP design review of the plan, DR-5, DR-7, DR-9,
+DR-12; review of the whole circuit at typical, WR-1, WR-6, WR-7) and the crossings of the allowed
+range, run outside CI with `make record-...` (records/records.mk, configuration
+records/records.toml, which adds the crossing corners to signoff/iselp.toml). Each section names
+the command that made its figures, run on this design (from the commit that makes main simulate the drawn core to the one that adds
+this page no circuit changed; the benches gained probes and settings only), and
+says which netlist each figure comes from: "extracted" is the drawn core's extraction (every
+bench that holds iselp_core), "schematic" the cells' netlists. Misses are kept here and on
+signoff/pending. No figure here comes from the model, which is not built yet.
+
+## Calibration at the three corners, traced (WR-1)
+
+`signoff sim signoff/iselp.toml main --corner C --samples 0 -j 1` for C = tt, ss_cold, ff_hot
+(the runs of `make record-trace`, with the sign-off configuration; extracted core, logic in
+d_cosim). Every decision of the six-trial search, with the replica's plates at the comparator's
+clock edge:
+
+| corner | code | fc (MHz) | f0 (MHz), Q | plates at the six decisions (mV), comparator's answer | wrong | smallest right margin |
+|---|---|---|---|---|---|---|
+| tt | 19 | 0.9995 | 1.000, 0.7069 | -49.2 (0), +11.3 (1), -19.5 (0), -4.2 (0), +3.5 (1), -0.4 (1, within 1 mV) | 0 | 3.5 mV |
+| ss_cold | 39 | 0.9908 | 1.003, 0.6993 | +22.2 (1), -24.5 (0), -1.2 (0), +10.6 (1), +4.7 (1), +1.8 (1) | 0 | 1.2 mV |
+| ff_hot | 6 | 0.9956 | 0.987, 0.7133 | -98.9 (0), -41.8 (0), -8.2 (0), +9.6 (1), +0.7 (1, within 1 mV), -3.8 (0) | 0 | 3.8 mV |
+
+Every decision on plates 1 mV or more from zero is right at the three corners; fc is within 1%
+of 1 MHz at each (fc_2pct, the stretch row, is met there).
+
+## Crossings of the allowed range
+
+`make record-crossings`: the shortest bench of each block at ss_cold and at three crossings,
+ff_hot_lv (ff, 1.62 V, 85 C), ff_rc_high (ff, 1.98 V, 85 C, resistors and capacitors high) and
+ss_rc_low (ss, 1.62 V, -40 C, both low). Blocks on the schematic; the core bench on the
+extracted core; the replica bench's core at the same code extracted.
+
+| row | limit | ss_cold | ff_hot_lv | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|
+| ota_fp (MHz) | >= 50 | 62.7 | 58.3 | 55.3 | 66.5 |
+| ota_a0 (dB) | >= 60 | 64.5 | **58.7** | 60.9 | 64.4 |
+| ota_vsg_hot at 85 C (V) | <= 0.40 | 0.240 | 0.102 | 0.103 | 0.240 |
+| ota_junction_hot at 85 C (% of Id) | <= 1 | 0.026 | 0.001 | 0.001 | 0.025 |
+| cmfb_stability (deg) | >= 45 | 50.4 | 47.7 | 50.8 | 52.4 |
+| bias_startup (us) | <= 5 | 4.70 | 2.01 | 2.15 | 3.21 |
+| idac_gmid (1/V) | <= 10 | 9.57 | 5.98 | 6.85 | 8.32 |
+| idac_gate (pF) | <= 5 | 4.19 | 4.09 | 4.08 | 4.18 |
+| idac_dnl (LSB) | +-0.5 | 0.021 | 0.009 | 0.007 | 0.020 |
+| ladder_ratio | 17.19..17.39 | 17.286 | 17.286 | 17.286 | 17.286 |
+| replica_precharge (%) | +-0.1 | 0.0003 | -0.010 | -0.002 | 0.0004 |
+| replica_lock (MHz) | 0.99..1.01 | 1.0045 | 1.0015 | **0.958** | **1.049** |
+| core_q | 0.700..0.714 | 0.7001 | 0.7138 | **0.6940** | **0.7201** |
+
+Misses (on signoff/pending): where the capacitors' corner runs against the transistors', the
+MIM moves and the extracted wiring (a quarter of C2's total) does not, so Q leaves its 1% and
+the replica's lock moves by -4.2% / +4.9% against the core (C_R is MIM with estimated copies of
+the wiring, the core's wiring is extracted). main was not run at these two crossings; the replica
+bench's lock error is the calibration's error there to first order. ota_a0 is 58.7 dB at ff,
+1.62 V, 85 C: the cascodes' headroom at the low supply.
+
+## Mismatch at typical, broken down (DR-5, WR-7)
+
+`make record-dr5`: 30 mismatch seeds at tt of the replica, comparator and ota benches, with its
+core bench run by a second call with the same arguments (`signoff sim records/records.toml core
+--corner tt --samples 30`, added to the target since). Each bench draws its own mismatch: the
+same seed number in two benches is two draws, so the parts below are spreads, not one chip's
+budget; within the replica bench, the lock and the core's response share one draw.
+
+| part | bench (netlist) | 30 seeds at tt |
+|---|---|---|
+| Gm of one ota against another on one bias (gm_ratio_pct) | ota (schematic) | sigma 5.0%, -11.6 to +11.6%; the ota's two pairs against each other sigma 1.05% |
+| the replica's lock against the core's cutoff at the same code (fc_pred_mhz: the cutoff that calibration gives) | replica (core extracted) | 0.719 to 1.059 MHz, sigma 7.5% about a mean of 0.937 (nominal 1.004); 18 of 30 outside 0.95..1.05 |
+| the core alone at the mid code | core (extracted) | f0 sigma 4.5% (0.915 to 1.096 MHz, nominal 1.067); Q sigma 0.028 (0.650 to 0.757, mean 0.699); H0 sigma 0.31 dB, mean +0.23 dB |
+| the core's common modes | core (extracted) | vout 0.497 to 0.606 V; in 3 of 30 seeds a cmfb's control node is below 0.05 V (its sinks off), vout's common mode 0.50-0.53 V in two of them |
+| the comparator's residual offset in place | comparator (schematic, on the replica) | sigma 0.73 mV, mean -0.14 mV; seed 23 at -3.18 mV, the others within +-0.86 mV |
+| main: the held code and fc per seed | main (extracted core) | the sign-off's fc_mismatch row, 8 seeds (README's results table) |
+
+The comparator's residual offset (sigma 0.73 mV) is about a tenth of a code: one code moves the
+ramp's end by 2 to 3% of its 300 mV. The code step is 2 to 3% of Gm. The spread comes from the
+otas. The offset of each ota's mirrors and sinks is of the order of the DTMOS pairs'
+linear range, so it lowers the Gm of whichever pair works off centre (docs/failures.md), unequally
+in the replica and the filter, and it drags the mean down (0.937 MHz against 1.004).
+
+## Mismatch at the slow and fast corners (DR-12)
+
+`make record-mismatch`: main, 8 seeds at ss_cold and at ff_hot (extracted core).
+
+| corner | held codes | fc (MHz) | Q | search |
+|---|---|---|---|---|
+| ss_cold | 33 to 55 | 0.295 to 1.039; 7 of 8 outside 0.95..1.05 | 0.413 to 0.771 | no wrong decision; smallest right margin 1.04 mV |
+| ff_hot | 3 to 15 | 0.481 to 1.046; 6 of 8 outside 0.95..1.05 | 0.513 to 0.776 | no wrong decision; smallest right margin 1.03 mV |
+
+Seed 5 at ss_cold is the worst: its search was right, but OTA2 works 90 mV off centre
+(docs/failures.md). The range holds (range_err = 0 in every seed), but at ff_hot seed 8 holds code 3,
+inside WR-3's 4 spare LSB.
+
+## The search with its settle window doubled (DR-7)
+
+`make record-settle`: main with the logic's settle window at 4 us (build/iselp_cal_cosim_settle2x.vvp)
+and run 1 ending at 40 us (extracted core).
+
+| corner | code (2 us window) | code (4 us window) | fc (MHz), 4 us window |
+|---|---|---|---|
+| tt | 19 | 19 | 0.9995 |
+| ss_cold | 39 | 39 | 0.9908 |
+| ff_hot | 6 | 6 | 0.9956 |
+
+The same code with the window doubled: the 2 us window is long enough. The first try of this
+target failed: run 1 ended at 28 us, before the slower search's lock (37.5 us), so its
+measurements found no locked edge; main's run 1 end is now a setting (ISELP_CAL_END_US).
+
+## The held code's drift over temperature (DR-9)
+
+`make record-drift`: main locked at one end of the temperature range and its response taken at
+the other (run 2 at ISELP_RESP_TEMP), at each corner's process and supply (extracted core).
+
+| corner's process and supply | locked at -40 C: code, fc at -40 C | its fc at 85 C | locked at 85 C: code, fc at 85 C | its fc at -40 C |
+|---|---|---|---|---|
+| tt, 1.8 V | 20, not run | 0.977 | 21, not run | 1.012 |
+| ss, 1.62 V | 39, 0.991 | 0.987 | 39, 0.987 | 0.991 |
+| ff, 1.98 V | 3, 0.999 | 0.953 | 6, 0.996 | 1.045 |
+
+A code held across the whole temperature range keeps fc within 4.7% (ff: 0.953 and 1.045 MHz),
+inside the 5% of the row fc but not the 2% stretch: a change of temperature of more than about
+half the range calls for cal (README, Calibration and modes).
+
+## The allowed range's corners (WR-6)
+
+`make record-wr6`: main at {ss, ff} x {1.62, 1.98 V} x {-40, 85 C} (extracted core; the target's
+loop was run as its four signoff sim calls side by side).
+
+| process, supply | -40 C: code, fc (MHz) | 85 C: code, fc (MHz) |
+|---|---|---|
+| ss, 1.62 V | 39, 0.991 | 39, 0.987 |
+| ss, 1.98 V | 37, 0.995 | 38, 0.985 |
+| ff, 1.62 V | 5, 1.011 | 6, 0.989 |
+| ff, 1.98 V | **3**, 0.999 | 6, 0.996 |
+
+Every run ends with range_err = 0 and fc within 1.6% of 1 MHz. ff at 1.98 V and -40 C holds code
+3, one short of WR-3's 4 spare LSB before any mismatch: the range is short at its low end
+(signoff/pending, range_spare).
+
+## fc_mismatch: three recorded attempts (unmet)
+
+The row fc_mismatch (8 seeds at tt, fc within 5%) is unmet after three attempts; it stays on
+signoff/pending with its best figure.
+
+1. The first whole circuit, a folded-cascode ota with undegenerated DTMOS pairs (the CI run of
+   the first whole circuit, schematic): 0.875 to 1.018 MHz, 3 of 8 outside, sigma 5.3%. Its
+   topology departed from the specification's and was rebuilt (WR-4).
+2. The specification's symmetrical current-mirror ota, mirror sizes swept (ota bench,
+   gm_ratio_pct, 8 seeds, tt, schematic; docs/failures.md, the ota section): W = 1 L = 0.5 to
+   six W = 1 L = 1 mirrors all gave sigma 6.5-8% with fp 42-58 MHz; a W = 40 L = 10 mirror gave
+   1.0-1.6% with fp far below 50 MHz.
+3. The design as it stands (degenerated W = 0.5 L = 0.5 mirrors, integrating cmfb, drawn core):
+   ota copies sigma 5.0% over 30 seeds; replica lock against the core 0.719 to 1.059 MHz over 30
+   seeds; main 0.295 to 1.039 MHz at ss_cold (this page); the sign-off's 8 seeds at tt in the
+   README's results table.
+
+Analysis. The Gm of an ota copy follows the ratio of its NMOS mirrors. With the mirror's pole held
+at wp (the specification's 50 MHz, with margin for the slow corner) the mirror's gate area is
+fixed by wp, the current and the pairs' drain capacitance C_par, and its current mismatch is about
+4*wp*Avt*sqrt(c_gate*C_par)/I: about 6% at the 1.5 uA a branch that the power limit allows. The
+same mismatch, divided by the pair's Gm, is an input-referred offset of tens of mV, the order of
+a DTMOS pair's linear range, which lowers the Gm of an off-centre pair further (the mean of the
+replica's lock falls to 0.937 MHz). Calibration trims the replica's Gm, not the filter's, so
+neither term is taken out. Within the specification's topology, current and pole, 8 of 8 seeds
+within 5% needs a sigma near 2%; what is left to try is listed on signoff/pending.
