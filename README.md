@@ -64,7 +64,7 @@ iselp_core (DRC, LVS, extraction, core_thd and its planted layout fault).
 | model_match, model_trimmed | <= 3 %, <= 5 % | | | | model | open: not built |
 | logic_bench, logic_reset | 0 | | | | rtl | open: not built (the logic's own Icarus tests pass in `make test`) |
 | logic_setup, logic_hold, logic_route | >= 0 ns, 0 | | | | flow | open: not built |
-| core_thd (iselp_core.toml) | < 1 % | | | | thd on the core alone | met (SIGNOFF PASS) |
+| core_thd: the drawn core alone (iselp_core.toml), extracted | < 1 % | 0.392 | 0.521 | 0.313 | thd (core) | met |
 
 The project's own rows, the tests that the design reviews name (docs/review.md):
 
