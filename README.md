@@ -35,8 +35,9 @@ logic's interface); the logic `rtl/iselp_cal.sv`; the core's layout `layout/isel
 ## Results
 
 Every figure below comes from one CI run: `.ci/run` on a clean clone of the commit that adds
-docs/records.md (`signoff run signoff/iselp.toml` and `signoff/iselp_core.toml`, 42 minutes on 8
-cores, tests included). Every bench that holds the filter core (main, noise, wake, thd, core,
+this table's core_thd row (`signoff run signoff/iselp.toml` and `signoff/iselp_core.toml`, 38
+minutes on 8 cores, tests included); an earlier clean-clone run of the same circuits, before the
+docs of this change, printed the same figures. Every bench that holds the filter core (main, noise, wake, thd, core,
 replica, startup, and stab with the extraction's wiring lumped) simulates the drawn core's
 extraction; signoff's table marks those figures "schematic" because the other blocks are
 simulated from their netlists. The blocks' own benches (ota, idac, ladder, comparator) are on
