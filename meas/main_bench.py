@@ -69,6 +69,8 @@ def compose(title, logic, bench, root, params=""):
         text = stream.read()
     if os.environ.get("ISELP_CAL_END_US") and bench == "benches/main_cal.sp":
         end = float(os.environ["ISELP_CAL_END_US"])
+        if text.count(".tran 2n 28u") != 1 or "at=27.9u" not in text:
+            raise MeasureError("ISELP_CAL_END_US: benches/main_cal.sp no longer ends at 28 us")
         text = text.replace("at=27.9u", f"at={end - 0.1:g}u").replace(".tran 2n 28u", f".tran 2n {end:g}u")
     parts.append(text)
     return "\n".join(parts + [".end", ""])

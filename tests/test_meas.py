@@ -350,3 +350,33 @@ class Trace(unittest.TestCase):
             trace.decisions(t, plates, np.zeros_like(t), cmp, level=0.9)
         with self.assertRaises(MeasureError):
             trace.decisions(t, plates, np.where(t > 9e-6, 1.8, 0.0), cmp, level=0.9)
+
+
+class MainDeck(unittest.TestCase):
+    """main's run 1 with its end moved for a slower recorded search (ISELP_CAL_END_US)."""
+
+    def compose(self, bench, end):
+        from meas import main_bench
+        root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+        env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "ISELP_CAL_END_US": end}
+        saved = {k: os.environ.get(k) for k in env}
+        os.environ.update(env)
+        try:
+            return main_bench.compose("t", "spice/iselp_cal_cosim.spice", bench, root)
+        finally:
+            for k, v in saved.items():
+                if v is None:
+                    os.environ.pop(k)
+                else:
+                    os.environ[k] = v
+
+    def test_end_moves_with_its_measures(self):
+        deck = self.compose("benches/main_cal.sp", "40")
+        self.assertIn(".tran 2n 40u", deck)
+        self.assertIn("at=39.9u", deck)
+        self.assertNotIn(".tran 2n 28u", deck)
+        self.assertNotIn("at=27.9u", deck)
+
+    def test_garbled_end_fails(self):
+        with self.assertRaises(ValueError):
+            self.compose("benches/main_cal.sp", "forty")

@@ -34,8 +34,8 @@ every tail in ota / cmfb (core and replica) = tail units, gate = `bias`, source 
   whole tail units (or units in series for a fraction), so its current is an exact multiple of
   the master's.
 - **Iu**, the DAC's unit current, scales as 1/R of the bias core's resistor (8 units of 40 um):
-  the one number that rescales every tail. idac bench (schematic): Iu = 29.9 / 21.8 / 38.9 nA at
-  tt / ss_cold / ff_hot.
+  the one number that rescales every tail. idac bench (schematic, the CI run of the README's
+  results table): Iu = 29.9 / 21.8 / 38.9 nA at tt / ss_cold / ff_hot.
 - In power-down the top level pulls `bias` to vdda.
 
 ## Range budget, in Gm
@@ -43,7 +43,7 @@ every tail in ota / cmfb (core and replica) = tail units, gate = `bias`, source 
 The pairs run in weak inversion, so each pair's Gm follows its tail current, which follows the
 DAC's total current I(code) = ioff + Iu*(44 + code). The DAC is 6-bit binary (WR-3 of the design
 review of the whole circuit), so its span is fixed by the offset: I(63)/I(0) = 2.20 / 2.11 /
-2.25 at tt / ss_cold / ff_hot (idac bench, schematic), under the 2.26:1 that keeps the
+2.25 at tt / ss_cold / ff_hot (idac bench, schematic, the same CI run), under the 2.26:1 that keeps the
 quantization term within +-1% of fc (one LSB is 1/(N0eff + code) of Gm: 2.0% at code 0 at tt,
 so half an LSB is 1.0%). The offset ioff is CTAT, so the needed code moves less with temperature
 than the PTAT core alone would (44% from -40 to 85 C against the filter's 30%).
