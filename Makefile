@@ -2,6 +2,7 @@
 #   make netlists          xschem cells -> build/CELL.spice
 #   make logic             rtl -> build/iselp_cal_cosim.vvp (Icarus, for d_cosim)
 #   make layout            the drawn core -> build/layout/iselp_core.gds and its LVS netlist
+#   make flow              the logic through the kit's stock OpenROAD flow, and its figures (build/flow)
 #   make sim-BENCH         one bench at one corner: make sim-main CORNER=tt
 #   make test              the project's own tests (measurement code, logic)
 #   make signoff           signoff run on every configuration in signoff/
@@ -22,6 +23,8 @@ all: netlists logic layout
 include rtl/logic.mk
 # The drawn core (Magic) and the netlist that LVS compares it with.
 include layout/layout.mk
+# The logic through the kit's stock OpenROAD flow: make flow (meas/flow.py, build/flow).
+include flow/flow.mk
 # The design review's recorded runs (docs/records.md), outside CI.
 include records/records.mk
 

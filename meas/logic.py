@@ -4,7 +4,9 @@ Each bench ends with the line
     RESULT failures=N x_outputs=M
 run_bench compiles one with iverilog -g2012 (the kit's clock gate from the kit's functional
 Verilog model) and runs it with vvp; parse_result reads that line. A missing tool, a missing
-file, a compile error or a missing or garbled RESULT line raises MeasureError.
+file, a compile error or a missing or garbled RESULT line raises MeasureError. run_bench also
+serves the benches around the real-number model (benches/rtl/, run by meas/rtl.py): another
+folder, the model's sources and plusargs.
 
 As a command (`python3 -m meas.logic`), it runs the benches of the cases of the second review of
 the plan and prints their failure counts for signoff's rows (docs/review.md, SR-1 and SR-2):
@@ -45,23 +47,26 @@ def parse_result(log):
     return int(found[0][0]), int(found[0][1])
 
 
-def run_bench(name, sources=(RTL,)):
-    """Compile tests/logic/NAME.sv with SOURCES and run it; returns the log."""
+def run_bench(name, sources=(RTL,), folder=LOGIC, plusargs=()):
+    """Compile FOLDER/NAME.sv (top module NAME) with SOURCES and run it with vvp and PLUSARGS;
+    returns the log. The bench's folder is on the include path."""
+    folder = Path(folder)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise MeasureError(f"{tool} not found on PATH")
-    for f in KIT_FILES + [LOGIC / f"{name}.sv"] + list(sources):
+    for f in KIT_FILES + [folder / f"{name}.sv"] + list(sources):
         if not Path(f).is_file():
             raise MeasureError(f"missing {f}")
     libs = [arg for f in KIT_FILES for arg in ("-l", str(f))]
     with tempfile.TemporaryDirectory(prefix="iselp_logic_") as tmp:
         vvp_file = Path(tmp) / f"{name}.vvp"
-        cmd = ["iverilog", *IVFLAGS, "-I", str(LOGIC), "-s", name, "-o", str(vvp_file),
-               str(LOGIC / f"{name}.sv"), *map(str, sources), *libs]
+        cmd = ["iverilog", *IVFLAGS, "-I", str(folder), "-s", name, "-o", str(vvp_file),
+               str(folder / f"{name}.sv"), *map(str, sources), *libs]
         comp = subprocess.run(cmd, capture_output=True, text=True)
         if comp.returncode != 0 or not vvp_file.is_file():
             raise MeasureError(f"iverilog failed for {name}:\n{comp.stderr}")
-        run = subprocess.run(["vvp", "-n", str(vvp_file)], capture_output=True, text=True, cwd=tmp)
+        run = subprocess.run(["vvp", "-n", str(vvp_file), *plusargs], capture_output=True, text=True,
+                             cwd=tmp)
         return run.stdout + run.stderr
 
 
