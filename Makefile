@@ -25,8 +25,9 @@ include rtl/logic.mk
 include layout/layout.mk
 # The logic through the kit's stock OpenROAD flow: make flow (meas/flow.py, build/flow).
 include flow/flow.mk
-# The design review's recorded runs (docs/records.md), outside CI.
+# The design review's recorded runs (docs/records.md), outside CI, and the model's.
 include records/records.mk
+include records/model.mk
 
 netlists: $(NETLISTS)
 

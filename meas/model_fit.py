@@ -96,16 +96,16 @@ def linear_range(v, i):
 
 
 def dac_law(codes, gm):
-    """(gm_unit, n0, worst relative residual) of Gm(code) = gm_unit * (n0 + code), by least
-    squares over the codes."""
+    """(gm_unit, n0, dac_curv, worst relative residual) of Gm(code) = gm_unit * (n0 + code -
+    dac_curv * code^2), by least squares over the codes (four or more)."""
     codes, gm = np.asarray(codes, dtype=float), np.asarray(gm, dtype=float)
-    if len(codes) < 3 or len(codes) != len(gm) or len(set(codes)) != len(codes):
-        raise MeasureError("a DAC law needs three or more distinct codes")
-    slope, offset = np.polyfit(codes, gm, 1)
-    if not slope > 0:
-        raise MeasureError("Gm does not rise with the code")
-    resid = float(np.max(np.abs(gm - (slope * codes + offset)) / gm))
-    return float(slope), float(offset / slope), resid
+    if len(codes) < 4 or len(codes) != len(gm) or len(set(codes)) != len(codes):
+        raise MeasureError("a DAC law needs four or more distinct codes")
+    curv, slope, offset = np.polyfit(codes, gm, 2)
+    if not (slope > 0 and np.all(slope + 2 * curv * codes > 0)):
+        raise MeasureError("Gm does not rise with the code over the codes given")
+    resid = float(np.max(np.abs(gm - np.polyval((curv, slope, offset), codes)) / gm))
+    return float(slope), float(offset / slope), float(-curv / slope), resid
 
 
 _NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")

@@ -13,7 +13,8 @@
 // so that w0 = sqrt(GmA*GmB) / sqrt(C1*C2) and Q = sqrt(C2/C1) * sqrt(GmA/GmB) when A0 and fp
 // are large.
 // The DAC law: the tail current is a whole number of DAC units, so GmA(code) = GM_UNIT *
-// (N0 + code); the bias follows a code change with TAU_BIAS and rises from en with TAU_START,
+// (N0 + code - DAC_CURV * code^2), the last term for the pairs leaving weak inversion at the top
+// codes when fast and hot; the bias follows a code change with TAU_BIAS and rises from en with TAU_START,
 // both fitted to the bias chain's 1% settling with the logic's 2 us boost (the boost pin itself
 // is not modelled).
 // The replica integrator (one ota, both pairs on the ramp: Gm_r = GmA + GmB) is precharged to
@@ -97,6 +98,7 @@ module iselp_model_analog #(
   // ---- parameters (from the model bench's file)
   real GM_UNIT;      // S: a filter pair's Gm per DAC unit
   real N0;           // DAC units at code 0 (the DAC's offset count and its CTAT share)
+  real DAC_CURV;     // per code: Gm's fall below the units' count at high codes
   real GMB_RATIO;    // pair B's Gm over pair A's
   real VL;           // V: a pair's linear range, i(v) = Gm*VL*tanh(v/VL)
   real A0;           // the ota's DC gain, Gm over its output conductance
@@ -113,7 +115,7 @@ module iselp_model_analog #(
   real TAU_BIAS;     // s: the bias after a code change
   real TAU_START;    // s: the bias from en (with the logic's boost)
 
-  localparam int NPAR = 18;
+  localparam int NPAR = 19;
 
   logic [NPAR-1:0] seen = '0;  // the parameters read so far
 
@@ -137,6 +139,7 @@ module iselp_model_analog #(
     else if (key == "tau_bias")    begin TAU_BIAS = v;    seen[15] = 1; end
     else if (key == "tau_start")   begin TAU_START = v;   seen[16] = 1; end
     else if (key == "c_rh")        begin C_RH = v;        seen[17] = 1; end
+    else if (key == "dac_curv")    begin DAC_CURV = v;    seen[18] = 1; end
     else return 1'b0;
     return 1'b1;
   endfunction
@@ -163,6 +166,11 @@ module iselp_model_analog #(
     if (2.0 * PI * FP * DT_NS * 1e-9 > 1.0)  // Heun's rule on the ota's pole: keep h/tau_p below 1
       $fatal(1, "iselp_model: fp = %g Hz is too fast for a step of %g ns", FP, DT_NS);
   end
+
+  // the DAC law: pair A's Gm at the code on the pins
+  function automatic real gm_code();
+    return GM_UNIT * (N0 + real'(code) - DAC_CURV * real'(code) * real'(code));
+  endfunction
 
   // a pair's large-signal law
   function automatic real f(input real v);
@@ -198,7 +206,7 @@ module iselp_model_analog #(
       dr = 0.0;
       dir = -wp * xir;
     end
-    dg = (GM_UNIT * (N0 + real'(code)) - xg) / TAU_BIAS;
+    dg = (gm_code() - xg) / TAU_BIAS;
     db = (1.0 - xb) / TAU_START;
   endtask
 
@@ -221,7 +229,7 @@ module iselp_model_analog #(
     chop_q = rep_chop;
     if (!on) begin  // power-down: the bias nodes discharged, the nodes clamped to vcm
       v1 = 0.0; vo = 0.0; i1 = 0.0; i2 = 0.0; vr = 0.0; ir = 0.0; b = 0.0;
-      g = GM_UNIT * (N0 + real'(code));
+      g = gm_code();
     end else begin
       slopes(v1, vo, i1, i2, vr, ir, g, b, vin, vs, integrate, rep_chop,
              a1, ao, ai1, ai2, ar, air, ag, ab);

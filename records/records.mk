@@ -12,11 +12,13 @@
 #   make record-trace      main's traced search at the three corners (WR-1)
 #   make record-crossings  each block's shortest bench at the crossings (ss_cold, ff_hot_lv,
 #                          ff_rc_high, ss_rc_low)
+#   make record-datasheet  main and wake at the three corners, then the datasheet's plots
+#                          (docs/plots.py -> docs/*.png) from those runs and the model's records
 RECORDS := records/records.toml
 REC_JOBS ?= 6
 REC = signoff sim $(RECORDS)
 
-.PHONY: record-dr5 record-settle record-drift record-mismatch record-wr6 record-trace record-crossings
+.PHONY: record-datasheet record-dr5 record-settle record-drift record-mismatch record-wr6 record-trace record-crossings
 record-dr5: all
 	$(REC) replica comparator ota core --corner tt --samples 30 -j $(REC_JOBS) --out build/records/dr5
 
@@ -44,3 +46,7 @@ record-trace: all
 record-crossings: all
 	$(REC) ota idac comparator ladder replica core stab startup --corner ss_cold,ff_hot_lv,ff_rc_high,ss_rc_low \
 	  --samples 0 -j $(REC_JOBS) --out build/records/crossings
+
+record-datasheet: all
+	$(REC) main wake --corner tt,ss_cold,ff_hot --samples 0 -j $(REC_JOBS) --out build/records/datasheet
+	$(PYTHON) docs/plots.py build/records docs

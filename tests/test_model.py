@@ -85,16 +85,26 @@ class LinearRange(unittest.TestCase):
 class DacLaw(unittest.TestCase):
     def test_known_answer(self):
         codes = [0, 16, 32, 48, 63]
-        slope, n0, resid = model_fit.dac_law(codes, [1e-7 * (50 + c) for c in codes])
-        self.assertAlmostEqual(slope / 1e-7, 1, places=9)
-        self.assertAlmostEqual(n0, 50, places=6)
+        slope, n0, curv, resid = model_fit.dac_law(codes, [1e-7 * (50 + c) for c in codes])
+        self.assertAlmostEqual(slope / 1e-7, 1, places=6)
+        self.assertAlmostEqual(n0, 50, places=4)
+        self.assertAlmostEqual(curv, 0, places=9)
         self.assertLess(resid, 1e-9)
+        # a law that bends over at the top codes
+        slope, n0, curv, resid = model_fit.dac_law(codes, [1e-7 * (50 + c - 0.004 * c * c) for c in codes])
+        self.assertAlmostEqual(slope / 1e-7, 1, places=6)
+        self.assertAlmostEqual(n0, 50, places=4)
+        self.assertAlmostEqual(curv / 0.004, 1, places=6)
 
     def test_bad_laws(self):
         with self.assertRaises(MeasureError):
-            model_fit.dac_law([0, 16, 32], [3e-6, 2e-6, 1e-6])
+            model_fit.dac_law([0, 16, 32, 48], [4e-6, 3e-6, 2e-6, 1e-6])
+        with self.assertRaises(MeasureError):  # falls at the top codes
+            model_fit.dac_law([0, 16, 32, 48, 63], [1e-6, 3e-6, 4e-6, 3.5e-6, 2e-6])
         with self.assertRaises(MeasureError):
-            model_fit.dac_law([0, 16, 16], [1e-6, 2e-6, 2e-6])
+            model_fit.dac_law([0, 16, 16, 32], [1e-6, 2e-6, 2e-6, 3e-6])
+        with self.assertRaises(MeasureError):
+            model_fit.dac_law([0, 16, 32], [1e-6, 2e-6, 3e-6])
 
 
 class Netlist(unittest.TestCase):

@@ -9,8 +9,10 @@ the code is held through power-down, so a warm wake skips the search.
 
 Every block is on transistors, the logic in ngspice's d_cosim, over the specification's three
 corners and mismatch; the filter core (OTA1, OTA2, both CMFBs and the MIM array) is drawn in Magic,
-and every bench that holds the core simulates its extraction. The real-number model, the logic's
-own sign-off bench and its flow follow (signoff/pending lists what is open, each with its reason).
+and every bench that holds the core simulates its extraction. A real-number SystemVerilog model
+(model/iselp_model.sv) takes its parameters from block simulations at each corner; the logic has
+a self-checking bench around it and goes through the kit's stock OpenROAD flow. The datasheet is
+docs/datasheet.md; signoff/pending lists what is open, each with its reason.
 
 ## Block diagram
 
@@ -41,9 +43,11 @@ docs of this change, printed the same figures. Every bench that holds the filter
 replica, startup, and stab with the extraction's wiring lumped) simulates the drawn core's
 extraction; signoff's table marks those figures "schematic" because the other blocks are
 simulated from their netlists. The blocks' own benches (ota, idac, ladder, comparator) are on
-the schematic. The logic runs in d_cosim. No figure comes from the model, which is not built
-yet. The verdicts are SIGNOFF OPEN for iselp (every miss on signoff/pending) and SIGNOFF PASS for
-iselp_core (DRC, LVS, extraction, core_thd and its planted layout fault).
+the schematic. The logic runs in d_cosim. Only the rows model_match and model_trimmed come from
+the real-number model. The verdicts are SIGNOFF OPEN for iselp (every miss on signoff/pending)
+and SIGNOFF PASS for iselp_core (DRC, LVS, extraction, core_thd and its planted layout fault).
+The datasheet, docs/datasheet.md, has every row with its run, the modes and timing, the pins and
+the plots.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
@@ -61,11 +65,20 @@ iselp_core (DRC, LVS, extraction, core_thd and its planted layout fault).
 | pd_current: power-down, vdda | < 100 nA | | | 24.3 | wake | met (row at ff_hot) |
 | cmfb_stability: worst CMFB loop | >= 45 deg | 53.4 | 50.4 | 47.4 | stab | met |
 | bias_startup: en or supply ramp to 1% | <= 5 us | 2.01 | 4.70 | 2.00 | startup | met |
-| logic_power, ip_power_uw (goal) | < 36 uW | | | | flow | open: not built |
-| model_match, model_trimmed | <= 3 %, <= 5 % | | | | model | open: not built |
-| logic_bench, logic_reset | 0 | | | | rtl | open: not built (the logic's own Icarus tests pass in `make test`) |
-| logic_setup, logic_hold, logic_route | >= 0 ns, 0 | | | | flow | open: not built |
+| logic_power: the routed logic locked, clock gated | < 36 uW | 0.41 | | | flow (*) | met |
+| ip_power_uw (goal): power + logic_power | <= 36 uW | 32.9 | | | wake, flow (*) | met |
+| model_match: the model against the core at the same code | <= 3 % | 2.10 | 2.03 | 1.70 | model (*) | met |
+| model_trimmed: the model after its own calibration | <= 5 % | 1.08 | 0.56 | 2.13 | model (*) | met |
+| logic_bench, logic_reset: the rtl bench's failures, unknown outputs | 0, 0 | 0, 0 | | | rtl (*) | met (around the model, Icarus) |
+| logic_setup, logic_hold: worst of slow and fast, 5% derate | >= 0 ns | 19.11, 0.156 | | | flow (*) | met |
+| logic_route: violations after detailed routing | 0 | 0 | | | flow (*) | met |
 | core_thd: the drawn core alone (iselp_core.toml), extracted | < 1 % | 0.392 | 0.521 | 0.313 | thd (core) | met |
+
+(*) Rows of the benches added after that CI run (model, rtl, flow), from their own runs:
+`signoff sim signoff/iselp.toml model --corner tt,ss_cold,ff_hot --samples 0` (the model against
+the extracted core), `signoff sim signoff/iselp.toml rtl` and `signoff sim signoff/iselp.toml flow`
+(docs/datasheet.md names each). The model, rtl and flow benches are signed off by the same
+`signoff run`.
 
 The project's own rows, the tests that the design reviews name (docs/review.md):
 
@@ -136,8 +149,9 @@ that holds the core. The PNG is written by layout/png.py from the GDS.
 ## Running it
 
 Tools the project needs, all on the machine it was built on: ngspice 45 (with d_cosim), xschem,
-Magic, Icarus Verilog, GNU make, Python 3 with NumPy, the sky130A kit under `PDK_ROOT`, and the
-sign-off command `signoff`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF
+Magic, Icarus Verilog, GNU make, Python 3 with NumPy, the sky130A kit under `PDK_ROOT`,
+OpenROAD-flow-scripts under `FLOW_HOME` (with OpenROAD, Yosys and KLayout), and the sign-off
+command `signoff`. The datasheet's plots (docs/plots.py, not part of CI) also need matplotlib. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF
 OPEN` means every failure is on signoff/pending.
 
 On a fresh machine, from the project's folder:
@@ -150,7 +164,9 @@ layout` the core's GDS, `make sim-BENCH CORNER=tt|ss_cold|ff_hot` runs one bench
 and `make signoff` (or `.ci/run`, which CI calls) runs `signoff run` on every configuration in
 signoff/. The recorded runs of the design reviews (long, outside CI) are `make record-dr5`,
 `record-settle`, `record-drift`, `record-mismatch`, `record-wr6`, `record-trace` and
-`record-crossings` (records/); their results are in docs/records.md.
+`record-crossings` (records/); the model's are `record-model-thd`, `record-model-cal` and
+`record-model-spectrum`; their results are in docs/records.md. `make flow` runs the logic's flow
+alone, and `make record-datasheet` the runs behind the datasheet's plots, and the plots.
 
 ## Layout of the project
 
@@ -160,9 +176,11 @@ signoff/. The recorded runs of the design reviews (long, outside CI) are `make r
 | spice/ | the core, the bias chain, the replica, the top level, the logic's d_cosim and held-state models |
 | layout/ | the core's Magic script, its make rules and the PNG writer |
 | rtl/ | iselp_cal.sv and its make rules |
-| benches/ | ngspice decks, the bench fixture and the d_cosim wrapper |
-| meas/ | measurement code (response, settling, THD, loop gain, traced search) and the main bench's two runs |
+| model/ | the real-number model of the whole IP (iselp_model.sv) |
+| flow/ | the logic's OpenROAD configuration, constraints and the gate-level bench of its locked power |
+| benches/ | ngspice decks, the bench fixture, the d_cosim wrapper, the model bench's decks and harness (benches/model), the rtl bench (benches/rtl) |
+| meas/ | measurement code (response, settling, THD, loop gain, traced search), the main bench's two runs, the model bench and its fits, the rtl and flow benches |
 | records/ | the recorded runs' configuration and make targets |
 | tests/ | the project's tests; tests/logic holds the logic's Icarus benches, tests/faults the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| docs/ | blocks, the review table, design failures, recorded runs |
+| docs/ | the datasheet and its plots (and their script), blocks, the review table, design failures, recorded runs |

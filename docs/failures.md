@@ -297,3 +297,36 @@ Third build (the drawn core in every whole-circuit bench; runs named, extracted 
   C1, and a lower mirror pole (dp/dn 42/48 fF). Fix, partial: pairs right above the mirrors (dp/dn 31/39
   fF), quiet lanes, a vssa shield between voutp and voutn: Q 0.739; the rest by re-centring C1/C2 on the
   extraction (see the ota and core).
+
+## model (the real-number model and its bench)
+
+- **the model locked at code 27 where the transistors lock at 19** (model bench at tt, its first
+  run). Cause: the replica's integration ends on C_R alone in the model, while in the circuit the
+  ota's own output nodes sit behind the switches, shorted together while rep_rst: charge is
+  shared as the integration starts and again at the chop, where the ota side is turned round.
+  Fix: the replica's plates measured twice (integrating, and held with the ota's side parted) and
+  both charge shares in the model (C_R and C_RH): lock at code 20 to 21 at tt.
+- **a first hold measurement read zero capacitance**: ngspice's `reset` after `alterparam` drops
+  an earlier `alter` of a source's AC magnitude. Fix: the alter repeated after each reset in
+  benches/model/blocks.sp.
+- **the model's Q 1.4% low with the ota's pole taken where its phase is -45 degrees** (61.5 MHz at
+  tt, where the phase at 1 MHz gives an equivalent pole of 79 MHz): the mirror's pole-zero pairs.
+  The pole is now the one that gives the ota's excess phase at 1 MHz; the model's cutoff is still
+  2.7% below the drawn core's at tt (docs/datasheet.md), with the same gap from the ota's
+  measured complex Gm. Open: the drawn core's vout node, measured with v1 held, shows 0.774 pF
+  against the model's 0.821 pF (docs/datasheet.md), while its Gm and C1 agree within 1%.
+- **the bias's time constant read 30% short**: a 1% band of the final value is a 4% band of a step
+  of a quarter of it. Fix: the band is a share of the step (meas/model_fit.settling_tau, with a test
+  of a small step).
+- **the block simulations took 3.5 minutes**: a DC sweep of the ota ran through the bias chain's
+  transient circuit and its drawn core in the same deck. Fix: the transient in its own deck
+  (benches/model/bias_tran.sp): 1.5 to 2 minutes a corner.
+- **Icarus 13 (met while writing the benches)**: a `case` on a string compares widths and fails at
+  run time (the parameter reader uses if/else), and `$isunknown` of a concatenation returns 1 for
+  known bits (the rtl benches use a reduction XOR against 1'bx).
+
+## model records
+
+- **record-model-thd's first try ran nothing** (every corner "Unable to open input file"). Cause:
+  meas/model_records.py named the compiled harness relative to the record's folder and started vvp
+  in that folder. Fix: the record's folders are made absolute before any run.
