@@ -312,9 +312,16 @@ Third build (the drawn core in every whole-circuit bench; runs named, extracted 
 - **the model's Q 1.4% low with the ota's pole taken where its phase is -45 degrees** (61.5 MHz at
   tt, where the phase at 1 MHz gives an equivalent pole of 79 MHz): the mirror's pole-zero pairs.
   The pole is now the one that gives the ota's excess phase at 1 MHz; the model's cutoff is still
-  2.7% below the drawn core's at tt (docs/datasheet.md), with the same gap from the ota's
-  measured complex Gm. Open: the drawn core's vout node, measured with v1 held, shows 0.774 pF
-  against the model's 0.821 pF (docs/datasheet.md), while its Gm and C1 agree within 1%.
+  about 2% below the drawn core's (docs/datasheet.md), with the same gap from the ota's measured
+  complex Gm. Open: the drawn core's vout node, measured with v1 held, shows 0.774 pF against the
+  model's 0.821 pF (docs/datasheet.md), while its Gm and C1 agree within 1%.
+- **model_match 0.3% at ff_hot but 2.7% at tt, and 3.66% at tt, 85 C** (model bench; record-model-cal):
+  the DAC law Gm = gm_unit * (n0 + code) was fitted by a straight line, which leaves 5% at ff, 85 C,
+  where the pairs leave weak inversion at the top codes (Gm 10.2 uS at code 63 against 11.4 at tt);
+  the ff_hot match was an error that cancelled another. Fix: a quadratic term in the law
+  (dac_curv), residual 0.4% at ff_hot: model_match 2.1 / 2.0 / 1.7% at the three corners and 1.7 to
+  2.15% over -40..85 C, and the model's held-code drift at ff now the transistors' (-4.2 / +4.3%
+  against -4.6 / +4.9%).
 - **the bias's time constant read 30% short**: a 1% band of the final value is a 4% band of a step
   of a quarter of it. Fix: the band is a share of the step (meas/model_fit.settling_tau, with a test
   of a small step).

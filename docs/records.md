@@ -175,89 +175,86 @@ benches/model/iselp_model_rec.sv, the real-number model with its logic, in Icaru
 time). Every figure in this section comes from the model (model/iselp_model.sv), each run
 calibrating itself from reset and holding its code; the corners' parameter sets are
 tests/cases/model/iselp_{tt,ss_cold,ff_hot}.params (the model bench's fits at each corner's own
-temperature). The figures come from each target's last run on the sources of this section, which
-wrote build/records/model_{thd,cal,spectrum}/summary.md (and build/records/model_temp/). Each of
-those runs passed. One miss of the model bench's own row (model_match at tt, 85 C) is listed below. The first
-try of record-model-thd failed: the harness's compiled file was named relative to the run folder,
-which vvp does not start from. The folders are now absolute. record-model-thd ran once more to add
-thd.csv for docs/plots.py, and printed the same figures.
+temperature, with the DAC law's quadratic term). The figures come from each target's last run on
+the sources of this section, which wrote build/records/model_{thd,cal,spectrum}/summary.md (and
+build/records/model_temp/); each of those runs passed, with no miss. Earlier runs: the first try
+of record-model-thd failed (the harness's compiled file was named relative to the run folder,
+which vvp does not start from; the folders are now absolute), and a run of record-model-cal with
+the DAC law still linear in the code missed model_match at tt, 85 C (3.66%; docs/failures.md).
 
 ### THD against the input (model)
 
-`make record-model-thd` (46 s): a 100 kHz differential tone, 20 to 600 mVpp in 16 steps and 60
-mVpp, THD of the differential output (harmonics 2 to 10 over two periods, as the thd bench).
+`make record-model-thd`: a 100 kHz differential tone, 20 to 600 mVpp in 16 steps and 60 mVpp,
+THD of the differential output (harmonics 2 to 10 over two periods, as the thd bench).
 
 | corner's set | held code | VL (mV) | THD at 60 mVpp (%) | HD3 (dBc) | extracted core / whole circuit (%) | input at 1% THD (mVpp) |
 |---|---|---|---|---|---|---|
-| tt | 20 | 97.1 | 0.370 | -48.6 | 0.392 / 0.394 | 96.7 |
-| ss_cold | 43 | 81.7 | 0.514 | -45.8 | 0.521 / 0.528 | 82.3 |
-| ff_hot | 5 | 115.3 | 0.261 | -51.7 | 0.313 / 0.316 | 114.6 |
+| tt | 20 | 97.1 | 0.367 | -48.7 | 0.392 / 0.394 | 97.0 |
+| ss_cold | 43 | 81.7 | 0.513 | -45.8 | 0.521 / 0.528 | 82.4 |
+| ff_hot | 6 | 115.3 | 0.262 | -51.6 | 0.313 / 0.316 | 114.3 |
 
 | input (mVpp) | 20 | 31.5 | 49.5 | 60 | 78.0 | 97.8 | 122.7 | 193.1 | 303.9 | 600 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| THD tt (%) | 0.040 | 0.100 | 0.250 | 0.370 | 0.635 | 1.03 | 1.68 | 4.78 | 13.5 | 28.6 |
-| THD ss_cold (%) | 0.055 | 0.138 | 0.347 | 0.514 | 0.890 | 1.45 | 2.41 | 7.06 | 17.9 | 30.3 |
-| THD ff_hot (%) | 0.028 | 0.071 | 0.177 | 0.261 | 0.446 | 0.714 | 1.16 | 3.19 | 9.41 | 26.0 |
+| THD tt (%) | 0.040 | 0.099 | 0.248 | 0.367 | 0.631 | 1.02 | 1.67 | 4.76 | 13.4 | 28.6 |
+| THD ss_cold (%) | 0.055 | 0.138 | 0.346 | 0.513 | 0.887 | 1.45 | 2.40 | 7.04 | 17.8 | 30.3 |
+| THD ff_hot (%) | 0.029 | 0.071 | 0.178 | 0.262 | 0.448 | 0.718 | 1.16 | 3.21 | 9.45 | 26.1 |
 
 The model's only nonlinearity is each pair's tanh law with its linear range VL. Its THD is HD3
-alone (HD5 34 to 40 dB below it, the even harmonics at the arithmetic's floor) and grows as the square of the input up to about
-1%, which it reaches at an input in mVpp within 1% of VL in mV at each corner. At 60 mVpp the model
-gives 6%, 1% and 17% less than the extracted core at tt, ss_cold and ff_hot. The pairs' law
-therefore accounts for most of the core's distortion there, the least at ff_hot. The rest is in
-what the model leaves out: the pairs' departure from tanh beyond the fit of VL, nonlinear
-capacitance on v1 and vout, an output conductance that moves with the swing, and the mirrors and
-CMFBs. These runs do not separate those terms.
+alone (HD5 34 to 40 dB below it, the even harmonics at the arithmetic's floor) and grows as the
+square of the input up to about 1%, which it reaches at an input in mVpp within 1% of VL in mV at
+each corner. At 60 mVpp the model gives 6%, 2% and 16% less than the extracted core at tt,
+ss_cold and ff_hot: the pairs' law accounts for most of the core's distortion there, the least at
+ff_hot. The rest is in what the model leaves out: the pairs' departure from tanh beyond the fit
+of VL, nonlinear capacitance on v1 and vout, an output conductance that moves with the swing, and
+the mirrors and CMFBs. These runs do not separate those terms.
 
 ### Spectrum (model)
 
-`make record-model-spectrum` (74 s): 60 mVpp differential at 99.945 kHz, 2^16 samples 20 ns
-apart (50 MHz; 131 periods, coherent, no window), after calibration.
+`make record-model-spectrum`: 60 mVpp differential at 99.945 kHz, 2^16 samples 20 ns apart (50
+MHz; 131 periods, coherent, no window), after calibration.
 
-| corner's set | HD3 (dBc) | HD5 | HD7 | HD9 | HD2, HD4 | SFDR (dB), at | THD (%) | median bin (dBc) |
-|---|---|---|---|---|---|---|---|---|
-| tt | -48.7 | -85.3 | -117.1 | -147.2 | -250, -258 | 48.7, 300 kHz (HD3) | 0.369 | -287 |
-| ss_cold | -45.8 | -79.6 | -108.5 | -135.9 | -250, -258 | 45.8, 300 kHz (HD3) | 0.514 | -287 |
-| ff_hot | -51.7 | -91.3 | -126.0 | -159.0 | -250, -258 | 51.7, 300 kHz (HD3) | 0.261 | -287 |
+| corner's set | held code | HD3 (dBc) | HD5 | HD7 | HD9 | HD2, HD4 | SFDR (dB), at | THD (%) | median bin (dBc) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 20 | -48.7 | -85.4 | -117.2 | -147.4 | -250, -258 | 48.7, 300 kHz (HD3) | 0.367 | -287 |
+| ss_cold | 43 | -45.8 | -79.6 | -108.6 | -136.0 | -250, -257 | 45.8, 300 kHz (HD3) | 0.512 | -287 |
+| ff_hot | 6 | -51.6 | -91.2 | -125.8 | -158.9 | -250, -258 | 51.6, 300 kHz (HD3) | 0.262 | -287 |
 
-SFDR is HD3 at every corner. The model has no noise and no asymmetry, so the even harmonics and the
-floor are the arithmetic's (double precision, samples printed to 13 digits). This spectrum says
-nothing about noise (the noise row, 135 uVrms at tt, is on transistors) or about the even harmonics
-that mismatch gives a real part.
+SFDR is HD3 at every corner. The model has no noise and no asymmetry, so the even harmonics and
+the floor are the arithmetic's (double precision, samples printed to 13 digits). This spectrum
+says nothing about noise (the noise row, 135 uVrms at tt, is on transistors) or about the even
+harmonics that mismatch gives a real part.
 
 ### Calibration over temperature (model)
 
 `make record-model-cal`, part 1: `signoff sim signoff/iselp.toml model --corner tt,ss_cold,ff_hot
---at temp=-40,27,85 --samples 0 -j 2` (9 model-bench runs, 10 min; it exits non-zero on the miss
-below, which the target lets pass). Then, at each corner's process and supply, the model locks
-with one temperature's set, holds the code and is read with each temperature's set
-(benches/model/iselp_model_tb.sv, +mode=code). fc is in MHz at -40 / 27 / 85 C; the locking
-temperature's own is in bold.
+--at temp=-40,27,85 --samples 0 -j 2` (9 model-bench runs). Then, at each corner's process and
+supply, the model locks with one temperature's set, holds the code and is read with each
+temperature's set (benches/model/iselp_model_tb.sv, +mode=code). fc is in MHz at -40 / 27 / 85 C;
+the locking temperature's own is in bold.
 
 | process, supply | locked at -40 C: code, fc | locked at 27 C | locked at 85 C |
 |---|---|---|---|
-| tt, 1.8 V | 23: **1.009** / 1.017 / 0.973 | 20: 0.975 / **0.983** / 0.943 | 23: 1.009 / 1.017 / **0.973** |
-| ss, 1.62 V | 43: **1.003** / 1.026 / 0.994 | 39: 0.966 / **0.988** / 0.957 | 41: 0.985 / 1.007 / **0.975** |
-| ff, 1.98 V | 5: **1.009** / 1.016 / 0.984 | 3: 0.980 / **0.989** / 0.965 | 5: 1.009 / 1.016 / **0.984** |
+| tt, 1.8 V | 22: **1.001** / 1.013 / 0.980 | 20: 0.978 / **0.989** / 0.958 | 22: 1.001 / 1.013 / **0.980** |
+| ss, 1.62 V | 43: **1.006** / 1.030 / 1.002 | 38: 0.960 / **0.984** / 0.958 | 40: 0.978 / 1.003 / **0.976** |
+| ff, 1.98 V | 5: **1.007** / 1.011 / 0.964 | 4: 0.992 / **0.995** / 0.950 | 6: 1.021 / 1.026 / **0.979** |
 
 | process, supply | model: held from -40 C, at 85 C | model: held from 85 C, at -40 C | transistors (record-drift): the same | model's worst trimmed error |
 |---|---|---|---|---|
-| tt, 1.8 V | 0.973 (-3.5%) | 1.009 (+3.7%) | 0.977, 1.012 | 2.7% (85 C) |
-| ss, 1.62 V | 0.994 (-0.9%) | 0.985 (+1.0%) | 0.987 (-0.4%), 0.991 (+0.4%) | 2.5% (85 C) |
-| ff, 1.98 V | 0.984 (-2.4%) | 1.009 (+2.5%) | 0.953 (-4.6%), 1.045 (+4.9%) | 1.6% (85 C) |
+| tt, 1.8 V | 0.980 (-2.1%) | 1.001 (+2.2%) | 0.977, 1.012 | 2.0% |
+| ss, 1.62 V | 1.002 (-0.3%) | 0.978 (+0.3%) | 0.987 (-0.4%), 0.991 (+0.4%) | 2.4% |
+| ff, 1.98 V | 0.964 (-4.2%) | 1.021 (+4.3%) | 0.953 (-4.6%), 1.045 (+4.9%) | 2.1% |
 
-For a held code, the model's drift has the transistors' sign and order. At tt its fc at the far end
-is within 0.4% of the transistors'. At ss it drifts twice as much as the transistors, and at ff
-half as much. A held code's cutoff peaks at 27 C, 0.7 to 2.3% above its value at -40 C.
-Every trimmed error is within 2.7%, and range_err = 0 in every run. The model's own rows in the
-same signoff run: model_trimmed met in all 9 runs (0.31 to 2.68%); **model_match missed at tt,
-85 C** (the model's fc against the drawn core's at the same code: 3.66%, limit 3%; the other 8
-runs 0.29 to 2.88%). The equations' cutoff used for the draws below (meas.model_records.lowpass)
-is within 0.091% of these 27 simulated sweeps.
+For a held code the model's drift has the transistors' sign and size at each process: -0.3 /
++0.3% at ss against -0.4 / +0.4%, -4.2 / +4.3% at ff against -4.6 / +4.9%. A held code's cutoff
+peaks near 27 C. Every trimmed error is within 2.5%, and range_err = 0 in every run. The model's
+own rows in the same signoff run: model_match met in all 9 runs (1.70 to 2.15%), model_trimmed
+met in all 9 (0.15 to 2.45%). The equations' cutoff used for the draws below
+(meas.model_records.lowpass) is within 0.096% of these 27 simulated sweeps.
 
 ### Calibration over mismatch (model)
 
-`make record-model-cal`, part 2 (the whole target took 24 min, 10 of them the signoff run): 500 draws (numpy default_rng, seed 5, the same draws at
-each corner) about each corner's set. Each draw calibrates from reset; its cutoff at the held code
+`make record-model-cal`, part 2: 500 draws (numpy default_rng, seed 5, the same draws at each
+corner) about each corner's set. Each draw calibrates from reset; its cutoff at the held code
 comes from the model's small-signal equations.
 
 | term | sigma | source |
@@ -269,33 +266,32 @@ comes from the model's small-signal equations.
 
 | corner's set | no mismatch: code, fc | held codes | mean fc (MHz) | sigma | range (MHz) | outside 0.95..1.05 MHz | range_err |
 |---|---|---|---|---|---|---|---|
-| tt | 20, 0.983 | 8 to 38 | 0.993 | 5.3% | 0.843 to 1.191 | **35.4%** (22% low, 14% high) | 0 |
-| ss_cold | 43, 1.003 | 27 to 63 | 1.012 | 5.3% | 0.855 to 1.189 | **35.6%** | 3 (at 63, fc 1.19) |
-| ff_hot | 5, 0.985 | 0 to 26 | 0.994 | 4.8% | 0.935 to 1.186 | **35.0%** | **87** (at 0, fc 0.935 to 0.940) |
+| tt | 20, 0.990 | 8 to 37 | 0.993 | 5.3% | 0.842 to 1.188 | **31.0%** | 0 |
+| ss_cold | 43, 1.006 | 27 to 63 | 1.012 | 5.3% | 0.859 to 1.185 | **36.4%** | 3 (at 63) |
+| ff_hot | 6, 0.980 | 0 to 22 | 0.988 | 5.3% | 0.887 to 1.188 | **34.8%** | **16** (at 0) |
 
 | share of the cutoff's variance (%) | gmr_ratio | vos_r | vos_cmp | c_r, c1, c2 | rest (code step, range limit) |
 |---|---|---|---|---|---|
-| tt | 94.3 | 3.9 | 0.3 | 0.2, 0, 0 | 1.5 |
-| ss_cold | 94.7 | 3.1 | 0.3 | 0.2, 0, 0 | 1.8 |
-| ff_hot | 87.8 | 4.6 | 0.3 | 0.1, 0, 0 | 7.4 |
+| tt | 94.2 | 3.8 | 0.3 | 0.2, 0, 0 | 1.6 |
+| ss_cold | 94.8 | 3.1 | 0.3 | 0.2, 0, 0 | 1.7 |
+| ff_hot | 92.4 | 5.1 | 0.3 | 0.2, 0, -0.1 | 2.1 |
 
 The replica's Gm against the filter's dominates. Calibration trims the replica, and the filter
-follows it only as well as the two otas match. A 5% sigma there alone leaves 35% of parts outside
-5%, so with these terms the model misses fc_mismatch as the transistors do. At ff_hot, 87 of 500
-draws run out of range at code 0 (range_err; signoff/pending, range_spare).
+follows it only as well as the two otas match. A 5% sigma there alone leaves a third of parts
+outside 5%, so with these terms the model misses fc_mismatch as the transistors do. At ff_hot, 16
+of 500 draws run out of range at code 0 (range_err; signoff/pending, range_spare).
 
-The replica's offset alone, with no other mismatch: -20 mV gives +8.2 / +9.1 / +7.8% and +20 mV
-gives +1.2 / +2.7 / -1.0% at tt / ss_cold / ff_hot. The chop cancels the offset only in part. The
+The replica's offset alone, with no other mismatch: -20 mV gives +8.4 / +8.9 / +7.2% and +20 mV
+gives +1.2 / +2.7 / 0.0% at tt / ss_cold / ff_hot. The chop cancels the offset only in part: the
 ota side's charge (3.3 to 3.7% of C_R) is turned round at the chop, which leaves a first-order
-term of 3 to 4.5% at 20 mV. The pairs' tanh adds a second-order rise of about (20 mV / VL)^2,
-which is 3 to 6%.
+term, and the pairs' tanh adds a second-order rise of about (20 mV / VL)^2.
 
 **The transistor mismatch run misses, and the model reproduces only part of the reason.**
 fc_mismatch at tt gives 0.403 to 1.050 MHz with 6 of 8 outside, and ss_cold reaches down to
 0.295 MHz (record-mismatch). The replica's lock against the core at one code has sigma 7.5% about
 a mean of 0.937 MHz (dr5). The model reproduces the part that comes from the ratio between ota
 copies: about 5% sigma, symmetric about the nominal, with a third of parts outside. It does not
-reproduce the mean's fall or the low tail (its lowest of 500 is 0.843 MHz), because its filter
+reproduce the mean's fall or the low tail (its lowest of 500 is 0.842 MHz), because its filter
 leaves out what causes them:
 - offsets in the filter's otas, which move a pair off centre and lower its Gm (ss_cold seed 5);
 - the loss of common mode when a cmfb's sinks turn off;
