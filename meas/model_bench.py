@@ -50,7 +50,7 @@ NOMINAL_CODE = 19                    # the code that the typical corner holds (m
 C_PGA = 100e-15                      # the PGA's input, a side (fixture and core_ac.sp)
 T_CMP = 5e-9                         # the comparator's decision time: an estimate (its decision
                                      # lands within one clock, which is all the logic needs)
-MODEL_SOURCES = ["benches/model/iselp_model_tb.sv", "model/iselp_model.sv", "rtl/iselp_cal.sv"]
+MODEL_SOURCES = ["model/iselp_model.sv", "rtl/iselp_cal.sv"]  # with a harness of benches/model/
 _POINT = re.compile(r"^point\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
@@ -137,17 +137,19 @@ def write_parameters(path, params, header):
             stream.write(f"{key} = {value:.9g}\n")
 
 
-def compile_model(folder):
-    """build the model's harness with Icarus; the path of the compiled file."""
+def compile_model(folder, harness="iselp_model_tb"):
+    """Build a harness of the model (benches/model/HARNESS.sv, top module HARNESS) with the model
+    and the logic, Icarus, into FOLDER; the path of the compiled file."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise MeasureError(f"{tool} not found on PATH")
-    out = os.path.join(folder, "model.vvp")
+    out = os.path.join(folder, f"{harness}.vvp")
     libs = [arg for f in logic.KIT_FILES for arg in ("-l", str(f))]
-    cmd = ["iverilog", *logic.IVFLAGS, "-s", "iselp_model_tb", "-o", out, *[str(ROOT / s) for s in MODEL_SOURCES], *libs]
+    sources = [ROOT / "benches" / "model" / f"{harness}.sv", *[ROOT / s for s in MODEL_SOURCES]]
+    cmd = ["iverilog", *logic.IVFLAGS, "-s", harness, "-o", out, *map(str, sources), *libs]
     done = subprocess.run(cmd, capture_output=True, text=True)
     if done.returncode != 0 or not os.path.isfile(out):
-        raise MeasureError(f"iverilog failed on the model:\n{done.stderr}")
+        raise MeasureError(f"iverilog failed on {harness}:\n{done.stderr}")
     return out
 
 

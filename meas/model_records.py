@@ -37,12 +37,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, logic, model_bench, thd
+from . import MeasureError, model_bench, thd
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-SOURCES = ["benches/model/iselp_model_rec.sv", "model/iselp_model.sv", "rtl/iselp_cal.sv"]
 JOBS = 2                                  # cores
 NAMES = ("gm_unit", "n0", "dac_curv", "gmb_ratio", "vl", "a0", "fp", "c1", "c2", "c_r", "c_rh", "gmr_ratio", "r_ladder",
          "vs_per_vref", "vos_r", "vos_cmp", "t_cmp", "tau_bias", "tau_start")
@@ -384,17 +383,8 @@ def temp_runs(folder):
 # ---- running the harness
 
 def compile_harness(folder):
-    """iselp_model_rec compiled by Icarus into FOLDER (meas.model_bench's compile, this harness)."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise MeasureError(f"{tool} not found on PATH")
-    out = os.path.join(folder, "model_rec.vvp")
-    libs = [arg for f in logic.KIT_FILES for arg in ("-l", str(f))]
-    cmd = ["iverilog", *logic.IVFLAGS, "-s", "iselp_model_rec", "-o", out, *[str(ROOT / s) for s in SOURCES], *libs]
-    done = subprocess.run(cmd, capture_output=True, text=True)
-    if done.returncode != 0 or not os.path.isfile(out):
-        raise MeasureError(f"iverilog failed on the harness:\n{done.stderr}")
-    return out
+    """iselp_model_rec compiled by Icarus into FOLDER (meas.model_bench.compile_model)."""
+    return model_bench.compile_model(folder, "iselp_model_rec")
 
 
 def run_harness(compiled, params, folder, name, args=(), keep_log=True):
