@@ -36,16 +36,21 @@ logic's interface); the logic `rtl/iselp_cal.sv`; the core's layout `layout/isel
 
 ## Results
 
-Every figure below comes from one CI run: `.ci/run` on a clean clone of the commit that adds
-this table's core_thd row (`signoff run signoff/iselp.toml` and `signoff/iselp_core.toml`, 38
-minutes on 8 cores, tests included); an earlier clean-clone run of the same circuits, before the
-docs of this change, printed the same figures. Every bench that holds the filter core (main, noise, wake, thd, core,
+Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 26f478b, the
+commit that adds the datasheet (`signoff run signoff/iselp.toml` and `signoff/iselp_core.toml`,
+51 minutes on 8 cores with the tests, over the 30 minutes that CI aims at: main's twelve runs and
+the model's three are most of it). The commits after it change the docs and the records'
+measurement code, not the circuits or the benches. Every bench that holds the filter core (main, noise, wake, thd, core,
 replica, startup, and stab with the extraction's wiring lumped) simulates the drawn core's
 extraction; signoff's table marks those figures "schematic" because the other blocks are
 simulated from their netlists. The blocks' own benches (ota, idac, ladder, comparator) are on
 the schematic. The logic runs in d_cosim. Only the rows model_match and model_trimmed come from
 the real-number model. The verdicts are SIGNOFF OPEN for iselp (every miss on signoff/pending)
 and SIGNOFF PASS for iselp_core (DRC, LVS, extraction, core_thd and its planted layout fault).
+The four planted faults (tests/faults/: a DTMOS well on its source, caught by ota_pair_match; a
+C_R unit with both plates on one node, caught by the model's model_trimmed; range_err tested on
+the DAC's top end only, caught by the rtl bench's logic_bench; a DTMOS well apart from its gate in
+the layout, caught by LVS) each turned a passing item into a failing one in that run.
 The datasheet, docs/datasheet.md, has every row with its run, the modes and timing, the pins and
 the plots.
 
@@ -65,20 +70,14 @@ the plots.
 | pd_current: power-down, vdda | < 100 nA | | | 24.3 | wake | met (row at ff_hot) |
 | cmfb_stability: worst CMFB loop | >= 45 deg | 53.4 | 50.4 | 47.4 | stab | met |
 | bias_startup: en or supply ramp to 1% | <= 5 us | 2.01 | 4.70 | 2.00 | startup | met |
-| logic_power: the routed logic locked, clock gated | < 36 uW | 0.41 | | | flow (*) | met |
-| ip_power_uw (goal): power + logic_power | <= 36 uW | 32.9 | | | wake, flow (*) | met |
-| model_match: the model against the core at the same code | <= 3 % | 2.10 | 2.03 | 1.70 | model (*) | met |
-| model_trimmed: the model after its own calibration | <= 5 % | 1.08 | 0.56 | 2.13 | model (*) | met |
-| logic_bench, logic_reset: the rtl bench's failures, unknown outputs | 0, 0 | 0, 0 | | | rtl (*) | met (around the model, Icarus) |
-| logic_setup, logic_hold: worst of slow and fast, 5% derate | >= 0 ns | 19.11, 0.156 | | | flow (*) | met |
-| logic_route: violations after detailed routing | 0 | 0 | | | flow (*) | met |
+| logic_power: the routed logic locked, clock gated | < 36 uW | 0.41 | | | flow | met |
+| ip_power_uw (goal): power + logic_power | <= 36 uW | 32.9 | | | wake, flow | met |
+| model_match: the model against the core at the same code | <= 3 % | 2.10 | 2.03 | 1.70 | model | met |
+| model_trimmed: the model after its own calibration | <= 5 % | 1.08 | 0.56 | 2.13 | model | met |
+| logic_bench, logic_reset: the rtl bench's failures, unknown outputs | 0, 0 | 0, 0 | | | rtl | met (around the model, Icarus) |
+| logic_setup, logic_hold: worst of slow and fast, 5% derate | >= 0 ns | 19.11, 0.156 | | | flow | met |
+| logic_route: violations after detailed routing | 0 | 0 | | | flow | met |
 | core_thd: the drawn core alone (iselp_core.toml), extracted | < 1 % | 0.392 | 0.521 | 0.313 | thd (core) | met |
-
-(*) Rows of the benches added after that CI run (model, rtl, flow), from their own runs:
-`signoff sim signoff/iselp.toml model --corner tt,ss_cold,ff_hot --samples 0` (the model against
-the extracted core), `signoff sim signoff/iselp.toml rtl` and `signoff sim signoff/iselp.toml flow`
-(docs/datasheet.md names each). The model, rtl and flow benches are signed off by the same
-`signoff run`.
 
 The project's own rows, the tests that the design reviews name (docs/review.md):
 

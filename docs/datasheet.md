@@ -12,15 +12,12 @@ Every figure below names the run that made it and whether it comes from the extr
 drawn filter core's extraction, with the other blocks as schematics), the schematic, or the
 real-number model. The runs are:
 
-- **CI**: `.ci/run` on a clean clone of commit 63fcd1c (`signoff run signoff/iselp.toml`, and
-  `signoff/iselp_core.toml` for the core alone), the run behind the README's results table. The
-  circuits have not changed since; the benches added later are the model, rtl and flow.
-- **model run**: `signoff sim signoff/iselp.toml model --corner tt,ss_cold,ff_hot --samples 0`.
-- **rtl run**: `python3 -m meas.rtl` (the rtl bench, no corner).
-- **flow run**: `SIGNOFF_DIR=/tmp/flowrun python3 -m meas.flow` and `signoff sim
-  signoff/iselp.toml flow` (the same figures).
+- **CI**: `.ci/run` on a clean clone of commit 26f478b (`signoff run signoff/iselp.toml`, and
+  `signoff/iselp_core.toml` for the core alone), the run behind the README's results table; it
+  holds every row below, the model's, the rtl bench's and the flow's too.
 - **datasheet runs**: `make record-datasheet` (main and wake at the three corners, extracted
-  core), which draws the plots below; **records**: docs/records.md.
+  core, the same figures as CI), which the plots below are drawn from; **records**:
+  docs/records.md (recorded runs outside CI, each with its command).
 
 ## Pins
 
@@ -74,49 +71,48 @@ Limits are the specification's (ISELP specification, section Rows); every row is
 | core_thd: the core alone, bias trimmed to 1 MHz | < 1 % | 0.392 | 0.521 | 0.313 | CI, iselp_core.toml, extracted |
 | noise: input-referred, 1 kHz to 1 MHz | < 200 uVrms | 135 | | | CI, .noise of the locked filter (an estimate: ngspice has no periodic noise) |
 | power: enabled and locked, vdda and vccd | < 36 uW | 32.5 | | | CI, wake bench, transistors |
-| logic_power: the logic locked, clock gated | < 36 uW | 0.41 | | | flow run, routed netlist at tt_025C_1v80 with a gate-level VCD |
-| ip_power_uw (goal): power + logic_power | <= 36 uW | 32.9 | | | CI and flow run |
+| logic_power: the logic locked, clock gated | < 36 uW | 0.41 | | | CI, routed netlist at tt_025C_1v80 with a gate-level VCD |
+| ip_power_uw (goal): power + logic_power | <= 36 uW | 32.9 | | | CI |
 | pd_current: vdda in power-down | < 100 nA | | | 24.3 | CI, wake bench |
 | cmfb_stability: worst loop | >= 45 deg | 53.4 | 50.4 | 47.4 | CI, stab bench (Tian probe) |
 | bias_startup: en or supply ramp to 1% | <= 5 us | 2.01 | 4.70 | 2.00 | CI, startup bench |
-| model_match: model against the core at the same code | <= 3 % | 2.10 | 2.03 | 1.70 | model run (model against extracted core) |
-| model_trimmed: the model after its own calibration | <= 5 % | 1.08 | 0.56 | 2.13 | model run, model |
-| untrimmed (printed): the model at code 19 against 1 MHz | | -2.3 % | -21.3 % | +15.2 % | model run, model |
-| logic_bench: failures of the rtl bench around the model | 0 | 0 | | | rtl run, model and RTL |
-| logic_reset: unknown outputs after reset | 0 | 0 | | | rtl run, Icarus |
-| logic_setup: worst setup slack, slow and fast, 5% derate | >= 0 ns | 19.11 | | | flow run (slow: ss_n40C_1v60) |
-| logic_hold: worst hold slack, slow and fast, 5% derate | >= 0 ns | 0.156 | | | flow run (fast: ff_n40C_1v95) |
-| logic_route: violations after detailed routing | 0 | 0 | | | flow run |
+| model_match: model against the core at the same code | <= 3 % | 2.10 | 2.03 | 1.70 | CI, model against the extracted core |
+| model_trimmed: the model after its own calibration | <= 5 % | 1.08 | 0.56 | 2.13 | CI, model |
+| untrimmed (printed): the model at code 19 against 1 MHz | | -2.3 % | -21.3 % | +15.2 % | CI, model |
+| logic_bench: failures of the rtl bench around the model | 0 | 0 | | | CI, the RTL around the model |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | CI, Icarus |
+| logic_setup: worst setup slack, slow and fast, 5% derate | >= 0 ns | 19.11 | | | CI, flow (slow: ss_n40C_1v60) |
+| logic_hold: worst hold slack, slow and fast, 5% derate | >= 0 ns | 0.156 | | | CI, flow (fast: ff_n40C_1v95) |
+| logic_route: violations after detailed routing | 0 | 0 | | | CI, flow |
 
 The held codes are 19 / 39 / 6 at tt / ss_cold / ff_hot (CI); f0 and Q at the held code 1.000
 MHz and 0.707, 1.003 MHz and 0.699, 0.987 MHz and 0.713. The logic's leakage is 1.2 nW at
-typical (flow run); the routed logic is 261 cells on 78 x 78 um.
+typical (CI, flow); the routed logic is 261 cells on 78 x 78 um.
 
 The model (model/iselp_model.sv) takes every parameter from block simulations at the same corner
-(meas/model_bench.py): Gm per DAC code, the node capacitances (the core's MIM units and
-extracted wiring plus the ota's pin capacitances), the ota's excess pole and A0, C_R and the
-replica's Gm, the ladder's ratio and the bias chain's time constants. It locks at codes 20 / 43
-/ 6 where the transistors hold 19 / 39 / 6, and its cutoff is 2.1 / 2.0 / 1.7% below the
-extracted core's at the same code (its Q 1.3 to 1.4% lower). The cause is not settled:
-at tt, a prediction from the ota's measured
-complex Gm and admittances with the same node capacitances (a hand calculation from the model
-run's files, not the model) lands 2.2% below the core as well; the drawn core with one node held
-by a 0 V source (two hand-run decks built from the model run's core deck) gives Gm 7.75 uS, 0.7%
-above the block's, C1 1.78 pF against the model's 1.79, and on vout an admittance whose
-capacitive part is 0.774 pF against the model's 0.821 pF. The model's C2 takes the pairs' input
-capacitance from the ota bench (24 fF differential a pair, two pairs on vout); the drawn core
-shows less on vout than that sum.
+(meas/model_bench.py): Gm per DAC code, the node capacitances (the core's MIM units and extracted
+wiring plus the ota's pin capacitances), the ota's excess pole and A0, C_R and the replica's Gm,
+the ladder's ratio and the bias chain's time constants. It locks at codes 20 / 43 / 6 where the
+transistors hold 19 / 39 / 6, and its cutoff is 2.1 / 2.0 / 1.7% below the extracted core's at the
+same code (its Q 1.3 to 1.4% lower). The cause is not settled: at tt, a prediction from the ota's
+measured complex Gm and admittances with the same node capacitances (a hand calculation from the
+files of a model bench run at tt, `signoff sim ... model`, not the model) lands 2.2% below the core
+as well; the drawn core at code 20 with one node held by a 0 V source (two decks run by hand, built
+from that run's core deck) gives Gm 7.75 uS where the model's law gives 7.74 uS, C1 1.78 pF against
+the model's 1.79, and on vout an admittance whose capacitive part is 0.774 pF against the model's
+0.821 pF. The model's C2 takes the pairs' input capacitance from the ota bench (24 fF differential
+a pair, two pairs on vout); the drawn core shows less on vout than that sum.
 
 ## Cutoff drift and when to call cal
 
 Once locked, the held code follows the bias resistor's temperature coefficient. A code held from
-one end of the temperature range to the other keeps fc within 4.7% (ff at 1.98 V: 0.953 MHz at
-85 C after a lock at -40 C, 1.045 MHz at -40 C after a lock at 85 C; tt: 0.977 and 1.012 MHz;
-records, "The held code's drift over temperature", extracted core). Inside the 5% of the row fc
-from end to end, but not inside 2%: raise cal after a temperature change of more than about half
-the range (60 C) where 2% matters. The code also moves with the supply (ss, -40 C: code 39 at 1.62 V, 37 at
-1.98 V; records, WR-6), about 2% of Gm: a change of supply of more than half its range calls for
-cal as well (an estimate from those codes, not a run with a held code).
+one end of the temperature range to the other keeps fc within 4.7% (ff at 1.98 V: 0.953 MHz at 85 C
+after a lock at -40 C, 1.045 MHz at -40 C after a lock at 85 C; tt: 0.977 and 1.012 MHz; records,
+"The held code's drift over temperature", extracted core). Inside the 5% of the row fc from end to
+end, but not inside 2%: raise cal after a temperature change of more than about half the range (60
+C) where 2% matters. The code also moves with the supply (ss, -40 C: code 39 at 1.62 V, 37 at 1.98
+V; records, WR-6), about 2% of Gm: a change of supply of more than half its range calls for cal as
+well (an estimate from those codes, not a run with a held code).
 
 ## Power-down
 

@@ -21,7 +21,7 @@ extraction, the blocks' own benches on the schematic.
 | DR-8 ladder and comparator offset | a deck stopped after precharge shows < 0.1% error; comparator offset over seeds | benches ladder, replica, comparator; rows ladder_ratio, replica_precharge, cmp_offset | r = 17.286 (121/7) at every corner; precharge error within 0.01%; the comparator's residual offset in place, sigma 0.22 mV over 8 seeds (30 seeds: 0.73 mV, make record-dr5); the rtl bench around the model with the comparator's offset at +1 and -1 mV (the row cmp_offset's sigma limit, both signs) holds the code within 1 of the zero-offset lock (rtl bench at the tt parameters: codes 20, 21 and 20 at 0, +1 and -1 mV, each the model's lock condition at its offset): met. The plan's +-5 mV case belongs to the two-search option, which the design does not use (one search, auto-zeroed comparator) |
 | DR-9 held code and the wake bench | wake starts from the state a long power-down leaves (every bias and CM node clamped to a rail); held-code drift recorded over temperature (make target) | bench wake; make record-drift | wake's power-down leaves `bias` at vdda and both outputs at 0 V; warm wake at most 2.19 us; the held code's drift: a code held from one end of -40..85 C to the other keeps fc within 4.7% (0.953 to 1.045 MHz, ff) (make record-drift) |
 | DR-10 DTMOS source-well junction | ota prints VSG and source-well current at every corner and at ss/85 C/1.62 V | bench ota; rows ota_vsg_hot, ota_junction_hot | VSG at most 0.240 V and the source-well current at most 0.026% of Id at 85 C at each corner's process and supply (ss, 85 C, 1.62 V the worst) |
-| DR-11 finite gain and ramp delay | ota prints A0; the model predicts the lock error and the replica bench confirms it | bench ota; row ota_a0; bench model (rows model_trimmed, model_match) | A0 at least 61.3 dB at the three corners; 58.7 dB at the crossing ff_hot_lv (make record-crossings): open on signoff/pending. The model carries A0, the ota's excess pole and the charge shared at the replica's switches, all from block simulations: its own lock lands 1.1 / 0.6 / 2.1% from 1 MHz (model run), where the replica bench's transistor lock gives 1.0042 / 1.0045 / 1.0013 MHz; the two agree within 2.3% (ff_hot), not within the 1% that would confirm the model's lock error in detail |
+| DR-11 finite gain and ramp delay | ota prints A0; the model predicts the lock error and the replica bench confirms it | bench ota; row ota_a0; bench model (rows model_trimmed, model_match) | A0 at least 61.3 dB at the three corners; 58.7 dB at the crossing ff_hot_lv (make record-crossings): open on signoff/pending. The model carries A0, the ota's excess pole and the charge shared at the replica's switches, all from block simulations: its own lock lands 1.1 / 0.6 / 2.1% from 1 MHz (CI), where the replica bench's transistor lock gives 1.0042 / 1.0045 / 1.0013 MHz; the two agree within 2.3% (ff_hot), not within the 1% that would confirm the model's lock error in detail |
 | DR-12 mismatch only at typical | recorded make target with mismatch samples at ss_cold and ff_hot | make record-mismatch | main over 8 seeds: ss_cold 0.295 to 1.039 MHz, ff_hot 0.481 to 1.046 MHz, 7 and 6 of 8 outside 5%; every search right, range_err = 0 (docs/records.md): open with the row fc_mismatch |
 | DR-13 response after the transient | main prints the code it measured the response at beside the held code, and fails the run when they differ | bench main | main runs the response in a second ngspice run at the held code and fails unless the DAC sees that code and the bias node and output offset match the calibration run's |
 
