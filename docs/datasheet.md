@@ -94,14 +94,18 @@ The model (model/iselp_model.sv) takes every parameter from block simulations at
 wiring plus the ota's pin capacitances), the ota's excess pole and A0, C_R and the replica's Gm,
 the ladder's ratio and the bias chain's time constants. It locks at codes 20 / 43 / 6 where the
 transistors hold 19 / 39 / 6, and its cutoff is 2.1 / 2.0 / 1.7% below the extracted core's at the
-same code (its Q 1.3 to 1.4% lower). The cause is not settled: at tt, a prediction from the ota's
-measured complex Gm and admittances with the same node capacitances (a hand calculation from the
-files of a model bench run at tt, `signoff sim ... model`, not the model) lands 2.2% below the core
-as well; the drawn core at code 20 with one node held by a 0 V source (two decks run by hand, built
-from that run's core deck) gives Gm 7.75 uS where the model's law gives 7.74 uS, C1 1.78 pF against
-the model's 1.79, and on vout an admittance whose capacitive part is 0.774 pF against the model's
-0.821 pF. The model's C2 takes the pairs' input capacitance from the ota bench (24 fF differential
-a pair, two pairs on vout); the drawn core shows less on vout than that sum.
+same code (its Q 1.3 to 1.4% lower). The cause, found after the CI run and not yet mended: the ota
+as drawn has more excess phase than the ota as a block. With v1 and vout each held by a 0 V source
+in turn (two decks run by hand, built from a model bench run's core deck at tt, code 20), the drawn
+core gives OTA2 a Gm of 7.75 uS (the model's law: 7.74 uS) with a lag of 1.24 degrees at 1 MHz, an
+equivalent pole of 46 MHz against the block's 79 MHz, C1 1.78 pF (the model's 1.79) and on vout a
+capacitive admittance of 0.774 pF, about 0.80 pF once the damping pair's delay is taken out,
+against the model's 0.821 pF. More excess phase raises Q, which is what the core shows. The ota's
+schematic lacks the wiring that the extraction puts on the mirror nodes (docs/failures.md); the
+pairs' Miller share, driven alone in the block simulation, adds 4 fF a pair to the model's C1 and
+C2 that the filter, whose pairs work against each other, does not see (the model bench's block deck
+run by hand with both pairs driven in opposition). Next: the ota's block simulation with the
+extraction's wiring on its inner nodes, and its pins driven as in the filter.
 
 ## Cutoff drift and when to call cal
 

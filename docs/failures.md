@@ -313,8 +313,11 @@ Third build (the drawn core in every whole-circuit bench; runs named, extracted 
   tt, where the phase at 1 MHz gives an equivalent pole of 79 MHz): the mirror's pole-zero pairs.
   The pole is now the one that gives the ota's excess phase at 1 MHz; the model's cutoff is still
   about 2% below the drawn core's (docs/datasheet.md), with the same gap from the ota's measured
-  complex Gm. Open: the drawn core's vout node, measured with v1 held, shows 0.774 pF against the
-  model's 0.821 pF (docs/datasheet.md), while its Gm and C1 agree within 1%.
+  complex Gm. Cause, found after the CI run (hand runs of the drawn core with one node held,
+  docs/datasheet.md): the drawn ota's excess phase at 1 MHz is that of a 46 MHz pole, the schematic
+  ota's that of 79 MHz (the extraction's wiring on the mirror nodes), which raises the core's Q and
+  lowers vout's apparent capacitance (0.774 pF against the model's 0.821); Gm and C1 agree within 1%.
+  Not mended yet: the ota's block simulation needs the extraction's inner-node wiring.
 - **model_match 0.3% at ff_hot but 2.7% at tt, and 3.66% at tt, 85 C** (model bench; record-model-cal):
   the DAC law Gm = gm_unit * (n0 + code) was fitted by a straight line, which leaves 5% at ff, 85 C,
   where the pairs leave weak inversion at the top codes (Gm 10.2 uS at code 63 against 11.4 at tt);
