@@ -51,6 +51,9 @@ C_PGA = 100e-15                      # the PGA's input, a side (fixture and core
 T_CMP = 5e-9                         # the comparator's decision time: an estimate (its decision
                                      # lands within one clock, which is all the logic needs)
 MODEL_SOURCES = ["model/iselp_model.sv", "rtl/iselp_cal.sv"]  # with a harness of benches/model/
+# the model's parameters (model/iselp_model.sv reads the same names), in the files' order
+NAMES = ("gm_unit", "n0", "dac_curv", "gmb_ratio", "vl", "a0", "fp", "c1", "c2", "c_r", "c_rh", "gmr_ratio", "r_ladder",
+         "vs_per_vref", "vos_r", "vos_cmp", "t_cmp", "tau_bias", "tau_start")
 _POINT = re.compile(r"^point\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
@@ -130,11 +133,45 @@ def parameters(got, code):
 
 
 def write_parameters(path, params, header):
+    """A parameter file: HEADER as # comments, then `name = value` in NAMES' order."""
+    if set(params) != set(NAMES):
+        raise MeasureError(f"the parameter set differs from the model's names: {sorted(set(params) ^ set(NAMES))}")
     with open(path, "w") as stream:
         for line in header:
             stream.write(f"# {line}\n")
-        for key, value in params.items():
-            stream.write(f"{key} = {value:.9g}\n")
+        for key in NAMES:
+            stream.write(f"{key} = {params[key]:.9g}\n")
+
+
+def read_params(path):
+    """{name: value} of a model parameter file (`name = value` lines, # comments); MeasureError if
+    it cannot be read, a line is garbled, or a name is unknown, missing or twice."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    params = {}
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        m = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if not m:
+            raise MeasureError(f"{path}: garbled line: {line!r}")
+        name, value = m.groups()
+        if name not in NAMES:
+            raise MeasureError(f"{path}: unknown parameter {name}")
+        if name in params:
+            raise MeasureError(f"{path}: {name} given twice")
+        try:
+            params[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} is not a number: {value!r}") from None
+        if not math.isfinite(params[name]):
+            raise MeasureError(f"{path}: {name} is not finite")
+    missing = [n for n in NAMES if n not in params]
+    if missing:
+        raise MeasureError(f"{path}: parameters missing: {', '.join(missing)}")
+    return params
 
 
 def compile_model(folder, harness="iselp_model_tb"):

@@ -38,13 +38,12 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError, model_bench, thd
+from .model_bench import NAMES, read_params
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 JOBS = 2                                  # cores
-NAMES = ("gm_unit", "n0", "dac_curv", "gmb_ratio", "vl", "a0", "fp", "c1", "c2", "c_r", "c_rh", "gmr_ratio", "r_ladder",
-         "vs_per_vref", "vos_r", "vos_cmp", "t_cmp", "tau_bias", "tau_start")
 FC_HZ = 1e6
 
 # THD: a 100 kHz tone, 20 to 600 mVpp differential and the specification's 60 mVpp; 30 us held
@@ -91,37 +90,6 @@ _RUN = re.compile(r"^(\w+?)_temp_(-?\d+(?:\.\d*)?)$")
 
 
 # ---- parameter sets
-
-def read_params(path):
-    """{name: value} of a model parameter file (`name = value` lines, # comments); MeasureError if
-    it cannot be read, a line is garbled, or a name is unknown, missing or twice."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
-    params = {}
-    for line in text.splitlines():
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        m = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if not m:
-            raise MeasureError(f"{path}: garbled line: {line!r}")
-        name, value = m.groups()
-        if name not in NAMES:
-            raise MeasureError(f"{path}: unknown parameter {name}")
-        if name in params:
-            raise MeasureError(f"{path}: {name} given twice")
-        try:
-            params[name] = float(value)
-        except ValueError:
-            raise MeasureError(f"{path}: {name} is not a number: {value!r}") from None
-        if not math.isfinite(params[name]):
-            raise MeasureError(f"{path}: {name} is not finite")
-    missing = [n for n in NAMES if n not in params]
-    if missing:
-        raise MeasureError(f"{path}: parameters missing: {', '.join(missing)}")
-    return params
-
 
 def apply_draw(base, z, terms=MISMATCH):
     """The parameter set BASE with standard normal draws z = {term: value} applied (terms' laws)."""

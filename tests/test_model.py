@@ -174,6 +174,17 @@ class BenchHelpers(unittest.TestCase):
             with self.assertRaises(MeasureError):
                 model_bench.code_params(code)
 
+    def test_parameter_file_round_trip(self):
+        params = {name: float(k + 1) for k, name in enumerate(model_bench.NAMES)}
+        with tempfile.TemporaryDirectory() as tmp:
+            path = os.path.join(tmp, "p.params")
+            model_bench.write_parameters(path, params, ["a header"])
+            self.assertEqual(model_bench.read_params(path), params)
+            with self.assertRaises(MeasureError):  # a name missing
+                model_bench.write_parameters(path, {k: v for k, v in params.items() if k != "c2"}, [])
+            with self.assertRaises(MeasureError):  # an unknown name
+                model_bench.write_parameters(path, params | {"c3": 1.0}, [])
+
     def test_interpolate(self):
         table = {0: {"fp": 50e6}, 32: {"fp": 70e6}, 63: {"fp": 80e6}}
         self.assertAlmostEqual(model_bench.interpolate(table, 16, "fp"), 60e6)
