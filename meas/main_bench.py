@@ -41,6 +41,8 @@ BIAS_TOLERANCE_V = 1e-3
 NODESET = (".nodeset v(x1.xbch.xbias.ng)={ng:.6g} v(x1.xbch.xbias.pg)={pg:.6g} v(x1.xbch.iref)={iref:.6g} "
            "v(x1.bias)={bias:.6g}")
 OFFSET_TOLERANCE_MV = 0.5
+# the compiled logic as spice/iselp_cal_cosim.spice names it
+VVP_TOKEN = "$ROOT/build/iselp_cal_cosim.vvp"
 
 
 def values(text):
@@ -54,16 +56,31 @@ def values(text):
     return found
 
 
-def compose(title, logic, bench, root, params=""):
-    """A deck: signoff's header and cells, the circuit, the logic's model, the fixture and the
-    bench's own lines. The d_cosim model's $ROOT is the project's folder."""
+def link_logic(text, root, folder):
+    """The logic's model text with its compiled file named ./logic.vvp, a link in the run's folder
+    to build/iselp_cal_cosim.vvp (or to ISELP_LOGIC, a path under the project). ngspice lowers the
+    case of the d_cosim model's sim_args, so the project's own path, which may hold capitals, never
+    goes into the deck. A text that names no compiled file is returned as it is."""
+    if VVP_TOKEN not in text:
+        return text
+    target = os.path.join(root, os.environ.get("ISELP_LOGIC") or "build/iselp_cal_cosim.vvp")
+    if not os.path.isfile(target):
+        raise MeasureError(f"the logic's compiled model {target} is missing (make logic)")
+    link = os.path.join(folder, "logic.vvp")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(target, link)
+    return text.replace(VVP_TOKEN, "./logic.vvp")
+
+
+def compose(title, logic, bench, root, folder, params=""):
+    """A deck: signoff's header and cells, the circuit, the logic's model (its compiled file
+    linked into the run's FOLDER), the fixture and the bench's own lines."""
     parts = [f"* {title}", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
     parts += [f'.include "{os.path.join(root, path)}"' for path in CIRCUIT]
     with open(os.path.join(root, logic)) as stream:
         text = stream.read()
-    if os.environ.get("ISELP_LOGIC"):
-        text = text.replace("build/iselp_cal_cosim.vvp", os.environ["ISELP_LOGIC"])
-    parts.append(text.replace("$ROOT", root))
+    parts.append(link_logic(text, root, folder))
     parts += [f'.include "{os.path.join(root, "benches/fixture.spice")}"', params]
     with open(os.path.join(root, bench)) as stream:
         text = stream.read()
@@ -113,7 +130,7 @@ def check_same_circuit(first, second, same_temperature=True):
 def main():
     folder, root = os.environ["SIGNOFF_DIR"], os.getcwd()
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    cal = values(run("cal", compose(f"main run 1 at {corner}", "spice/iselp_cal_cosim.spice", "benches/main_cal.sp", root),
+    cal = values(run("cal", compose(f"main run 1 at {corner}", "spice/iselp_cal_cosim.spice", "benches/main_cal.sp", root, folder),
                      folder))
     t_lock, code, rerr, bias, offset = need(cal, ["t_lock_us", "code", "range_err", "held_bias_v", "held_offset_mv"], "run 1")
     t, (plates, cmp_clk, cmp) = wrdata.read(os.path.join(folder, "trace.dat"), 3)
@@ -122,7 +139,7 @@ def main():
     params = f".param held_code={int(code)} held_rerr={int(rerr)}\n" + NODESET.format(ng=ng, pg=pg, iref=iref, bias=bias)
     if os.environ.get("ISELP_RESP_TEMP"):
         params += f"\n.temp {float(os.environ['ISELP_RESP_TEMP']):g}"
-    resp = values(run("resp", compose(f"main run 2 at {corner}", "spice/iselp_cal_held.spice", "benches/main_resp.sp", root,
+    resp = values(run("resp", compose(f"main run 2 at {corner}", "spice/iselp_cal_held.spice", "benches/main_resp.sp", root, folder,
                                       params), folder))
     code_dac, bias2, offset2 = need(resp, ["code_dac", "resp_bias_v", "resp_offset_mv"], "run 2")
     check_same_circuit((code, bias, offset), (code_dac, bias2, offset2), not os.environ.get("ISELP_RESP_TEMP"))

@@ -1,7 +1,8 @@
 * iselp_cal: the calibration logic's simulation model for the benches (hand-written).
 * rtl/iselp_cal.sv in its bench wrapper benches/cosim/iselp_cal_cosim.sv, run by Icarus inside
-* ngspice's d_cosim; `make logic` builds build/iselp_cal_cosim.vvp, and signoff replaces $ROOT
-* with the project's folder. The logic draws no supply current here: its power comes from the
+* ngspice's d_cosim; `make logic` builds build/iselp_cal_cosim.vvp. In a plain deck signoff
+* replaces $ROOT/... with a link in the run's folder; meas/main_bench.py does the same (ngspice
+* lowers the case of sim_args, so a path with capitals can't stand here). The logic draws no supply current here: its power comes from the
 * routed netlist (flow bench). Logic levels reach the analog through the top level's kit cells.
 *
 * Inputs pass adc_bridges with one threshold at half of vccd (in_low = in_high, so a slow edge

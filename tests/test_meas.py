@@ -355,14 +355,15 @@ class Trace(unittest.TestCase):
 class MainDeck(unittest.TestCase):
     """main's run 1 with its end moved for a slower recorded search (ISELP_CAL_END_US)."""
 
-    def compose(self, bench, end):
+    def compose(self, bench, end, folder=None, root=None):
         from meas import main_bench
-        root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+        root = root or os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
         env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "ISELP_CAL_END_US": end}
         saved = {k: os.environ.get(k) for k in env}
         os.environ.update(env)
         try:
-            return main_bench.compose("t", "spice/iselp_cal_cosim.spice", bench, root)
+            with tempfile.TemporaryDirectory() as tmp:
+                return main_bench.compose("t", "spice/iselp_cal_cosim.spice", bench, root, folder or tmp)
         finally:
             for k, v in saved.items():
                 if v is None:
@@ -376,6 +377,28 @@ class MainDeck(unittest.TestCase):
         self.assertIn("at=39.9u", deck)
         self.assertNotIn(".tran 2n 28u", deck)
         self.assertNotIn("at=27.9u", deck)
+
+    def test_logic_linked_by_a_lowercase_name(self):
+        # ngspice lowers the case of d_cosim's sim_args: the deck names the compiled logic by a
+        # link in the run's folder, never by the project's path (here with capitals)
+        real = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+        with tempfile.TemporaryDirectory() as tmp:
+            root = os.path.join(tmp, "Clone.ABC")
+            os.makedirs(os.path.join(root, "build"))
+            for sub in ("spice", "benches"):
+                os.symlink(os.path.join(real, sub), os.path.join(root, sub))
+            vvp = os.path.join(root, "build", "iselp_cal_cosim.vvp")
+            open(vvp, "w").close()
+            run_dir = os.path.join(tmp, "run")
+            os.makedirs(run_dir)
+            deck = self.compose("benches/main_cal.sp", "28", folder=run_dir, root=root)
+            self.assertIn('sim_args=["./logic.vvp"]', deck)
+            self.assertNotIn("$ROOT/build", deck)
+            self.assertNotIn("Clone.ABC/build", deck)
+            self.assertEqual(os.path.realpath(os.path.join(run_dir, "logic.vvp")), os.path.realpath(vvp))
+            os.remove(vvp)  # no compiled logic: the deck can't be made
+            with self.assertRaises(MeasureError):
+                self.compose("benches/main_cal.sp", "28", folder=run_dir, root=root)
 
     def test_garbled_end_fails(self):
         with self.assertRaises(ValueError):
