@@ -181,6 +181,13 @@ schematic):
   and more gate area is barred by the start-up (L = 12 gave t_start 4.4 us at ss_cold). Fix: b5 b4
   as three thermometer segments of 16 units: sigma 0.27 LSB at 15->16, 31->32, 47->48 (worst 0.59).
 
+- **main failed in a clean clone whose path held capitals** (.ci/run in a folder from `mktemp -d`,
+  before stopping: "Unable to open input file" for /tmp/tmp.mkkff.../iselp_cal_cosim.vvp, the
+  path in lower case). Cause: ngspice lowers the case of d_cosim's sim_args, and meas/main_bench.py
+  put the project's absolute path there; signoff's own plain decks (wake, thd) link the file into
+  the run's folder and passed. Fix: main links the compiled logic into its run folder as
+  ./logic.vvp (meas.main_bench.link_logic, with a test on a path with capitals).
+
 ## replica, top level, whole-circuit benches
 
 - **replica: the search ended at code 63 (main, tt, schematic).** The first whole-circuit run
