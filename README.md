@@ -36,13 +36,11 @@ logic's interface); the logic `rtl/iselp_cal.sv`; the core's layout `layout/isel
 
 ## Results
 
-Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 26f478b, the
-commit that adds the datasheet (`signoff run signoff/iselp.toml` and `signoff/iselp_core.toml`,
-51 minutes on 8 cores with the tests, over the 30 minutes that CI aims at: main's twelve runs and
-the model's three are most of it). The commits after it change the docs, the records'
-measurement code and how the model bench compiles its harness (the model bench at tt printed the
-same figures after it, `signoff sim signoff/iselp.toml model --corner tt`), not the circuits.
-Every bench that holds the filter core (main, noise, wake, thd, core,
+Every figure below comes from one CI run: `.ci/run` on a clean clone of commit f1ed34f in a
+folder whose path holds capitals (`signoff run signoff/iselp.toml` and `signoff/iselp_core.toml`,
+43 minutes on 8 cores with the tests, over the 30 minutes that CI aims at: main's twelve runs and
+the model's three are most of it); an earlier clean-clone run of 26f478b printed the same figures.
+The commits after f1ed34f change only the docs. Every bench that holds the filter core (main, noise, wake, thd, core,
 replica, startup, and stab with the extraction's wiring lumped) simulates the drawn core's
 extraction; signoff's table marks those figures "schematic" because the other blocks are
 simulated from their netlists. The blocks' own benches (ota, idac, ladder, comparator) are on

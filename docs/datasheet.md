@@ -12,7 +12,7 @@ Every figure below names the run that made it and whether it comes from the extr
 drawn filter core's extraction, with the other blocks as schematics), the schematic, or the
 real-number model. The runs are:
 
-- **CI**: `.ci/run` on a clean clone of commit 26f478b (`signoff run signoff/iselp.toml`, and
+- **CI**: `.ci/run` on a clean clone of commit f1ed34f (`signoff run signoff/iselp.toml`, and
   `signoff/iselp_core.toml` for the core alone), the run behind the README's results table; it
   holds every row below, the model's, the rtl bench's and the flow's too.
 - **datasheet runs**: `make record-datasheet` (main and wake at the three corners, extracted
