@@ -6,7 +6,7 @@ the run's folder in $SIGNOFF_DIR:
     python3 -m meas.bench_post core     resp.dat -> fc_mhz f0_mhz q h0_db (the core at a fixed code)
     python3 -m meas.bench_post wake     wake.dat -> t_wake_us t_bias_us t_locked_us t_ready_us bias_err_lock_pct
     python3 -m meas.bench_post thd      thd.dat  -> thd_pct
-    python3 -m meas.bench_post stab     tian_*.dat -> pm_<loop>_deg ugf_<loop>_mhz cmfb_pm_deg
+    python3 -m meas.bench_post stab     tian_*.dat, run.log -> pm_<loop>_deg ugf_<loop>_mhz cmfb_pm_deg
     python3 -m meas.bench_post startup  start_en.dat start_ramp.dat -> t_start_en_us t_start_ramp_us t_start_us
     python3 -m meas.bench_post replica  resp.dat, run.log's ramp_k -> fc_core_mhz fc_pred_mhz
 
@@ -76,7 +76,17 @@ def thd_figures(folder):
 
 
 def stab_figures(folder):
-    """Phase margin of each common-mode loop probed, and the worst of them."""
+    """Phase margin of each common-mode loop probed, and the worst of them.
+
+    Every probe run's operating point must be ngspice's own: one that fell back to a transient op
+    holds no real state (the bench's DC-only hold would carry a decaying current)."""
+    try:
+        with open(_path(folder, "run.log")) as stream:
+            log = stream.read()
+    except OSError as error:
+        raise MeasureError(f"run.log: {error.strerror}") from None
+    if "Transient op started" in log:
+        raise MeasureError("an operating point fell back to a transient op: the probed state is unknown")
     names = sorted(os.path.basename(p)[5:-9] for p in glob.glob(_path(folder, "tian_*_run1.dat")))
     if not names:
         raise MeasureError("no Tian probe data (tian_<loop>_run1.dat) in the run folder")

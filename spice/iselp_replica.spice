@@ -49,7 +49,13 @@ xota   in_p in_n in_p in_n o_p o_n cmc_i bias_r en vdda vssa ota
 xcmfb  o_p o_n vcm cmc_o bias_r en vdda vssa cmfb
 
 * ---- ota outputs: shorted while rst (precharge and hold), else to the plates per chop
-xtos   o_p  o_n  rst rstb vdda vssa tgate
+* The short runs through o_m, which carries one MIM unit to vssa: parted from the plates, the
+* outputs would carry only their junctions, and the cmfb loop's crossover would reach the ota's
+* higher poles at the top codes (42 deg at code 63, ff_hot, stab bench). o_m is parted from both
+* outputs while integrating, so it adds nothing to C_R.
+xtosp  o_p  o_m  rst rstb vdda vssa tgate
+xtosn  o_n  o_m  rst rstb vdda vssa tgate
+xcom   o_m  vssa sky130_fd_pr__cap_mim_m3_1 w=5.245 l=5.245
 xto0p  o_p  outp s0  s0b  vdda vssa tgate
 xto0n  o_n  outn s0  s0b  vdda vssa tgate
 xto1p  o_p  outn s1  s1b  vdda vssa tgate
@@ -80,15 +86,18 @@ xcrb2  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.245 l=5.245
 xcrb3  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.245 l=5.245
 xcrb4  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.245 l=5.245
 xcrb5  outn outp sky130_fd_pr__cap_mim_m3_1 w=5.245 l=5.245
-* a copy of vout's wiring, drawn as the plates' routing when the replica is drawn (estimated from the
-* drawn core's extraction: voutp-voutn 60 fF, voutp/voutn 109/139 fF to vssa, taken as 124 fF a side)
-cwpn   outp outn 60f
-cwp    outp vssa 124f
-cwn    outn vssa 124f
-* a copy of the PGA's input load on vout (the fixture's 100 fF a side), drawn as routing to vssa
-* beside the plates (estimated)
-cpgp   outp vssa 100f
-cpgn   outn vssa 100f
+* The plates' fixed share, drawn as wiring between them (interleaved fingers beside the plates when
+* the replica is drawn): vout's wiring (60 fF p-n and about 124 fF a side to vssa, from the drawn
+* core's extraction) and the PGA's 100 fF a side, each part to vssa taken across the plates at half
+* its value. That keeps C_R's differential total and its MIM share and keeps the common-mode load
+* off the replica's cmfb loop: with the copies to vssa, its phase margin at the ramp's start was
+* 35 deg at code 0 (stab bench, tt and ff_hot). 165 fF: the copies' 172 fF across the plates, less
+* the 10 fF that the plates' own routing below carries, and 3 fF of fine trim of the lock (replica
+* bench at tt).
+cwpn   outp outn 165f
+* the plates' own routing to vssa (estimated)
+cwp    outp vssa 20f
+cwn    outn vssa 20f
 * estimated wire load: ota outputs to the switches
 cwop   o_p  vssa 5f
 cwon   o_n  vssa 5f

@@ -182,9 +182,11 @@ class Stability(Folder):
         write_complex(self.path(f"tian_{name}_run1.dat"), f, b)
         write_complex(self.path(f"tian_{name}_run2.dat"), f, c)
 
-    def margins(self, first, second):
+    def margins(self, first, second, log="Note: True gmin stepping completed\n"):
         self.loop("a", *first)
         self.loop("b", *second)
+        with open(self.path("run.log"), "w") as stream:
+            stream.write(log)
         return bench_post.stab_figures(self.folder)
 
     def test_worst_loop_in_both_orders(self):
@@ -198,6 +200,17 @@ class Stability(Folder):
         self.assertEqual(got["cmfb_pm_deg"], got["pm_b_deg"])
 
     def test_no_probe_data_fails(self):
+        with open(self.path("run.log"), "w") as stream:
+            stream.write("")
+        with self.assertRaises(MeasureError):
+            bench_post.stab_figures(self.folder)
+
+    def test_transient_op_fails(self):
+        with self.assertRaises(MeasureError):
+            self.margins((1000.0, 5e6), (1000.0, 50e6), log="Warning: source stepping failed\nNote: Transient op started\n")
+
+    def test_missing_log_fails(self):
+        self.loop("a", 1000.0, 5e6)
         with self.assertRaises(MeasureError):
             bench_post.stab_figures(self.folder)
 

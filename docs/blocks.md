@@ -79,7 +79,7 @@ part is on signoff/pending).
 | iselp_core_dev | as iselp_core, then cmc1_o cmc1_i cmc2_o cmc2_i v1p v1n | the devices of the drawn core with each CMFB loop open: the circuit that LVS compares. |
 | iselp_core_loops | as iselp_core, then cmc1_o cmc1_i cmc2_o cmc2_i | the core with each CMFB loop open and the extraction's wiring lumped, for the Tian probe (stab). |
 | iselp_bias | en boost b5..b0 bias vdda vssa | bias and idac, the PMOS master of 3 tail units on `bias`, its power-down pull-up, estimated wire loads. |
-| iselp_replica | vs_p vs_n vth_p vth_n vcm bias rst pre chop en outp outn vdda vssa | ota (both pairs take the ramp input), cmfb, C_R of 12 units of the filter's 5.245 um MIM unit, chop and precharge tgates, copies of vout's wiring and PGA load as estimated loads. |
+| iselp_replica | vs_p vs_n vth_p vth_n vcm bias rst pre chop en outp outn vdda vssa | ota (both pairs take the ramp input), cmfb, C_R of 12 units of the filter's 5.245 um MIM unit, chop and precharge tgates; copies of vout's wiring and PGA load as estimated wiring across the plates, so that they add to C_R but not to the cmfb loop's common-mode load; the outputs shorted through a node with one MIM unit to vssa while rst. |
 | iselp | vinp vinn voutp voutn vcm vref clk rst_n en cal locked range_err code5..code0 vdda vssa vccd | the whole circuit; the logic (iselp_cal) and its sky130_fd_sc_hd interface cells on vccd. |
 
 ## Calibration logic (rtl/iselp_cal.sv)

@@ -285,6 +285,31 @@ Third build (the drawn core in every whole-circuit bench; runs named, extracted 
   a Gm of a few uS) is of the order of the pairs' linear range, and the filter's DC loop leaves OTA2's
   whole offset on v1. Not fixed here: it needs matching in the mirrors that their 50 MHz pole does not
   allow at these currents (the ota section above); open with the row fc_mismatch.
+- **replica: the cmfb loop short of 45 degrees while the search integrates** (a deck of the replica's
+  loop at ff_hot, code 4, the plates held at the Vth taps through 100 Mohm: 44.0 deg). The stab bench had biased the
+  replica with an ideal 1.54 uA sink at every corner and left the plates at rest, so it showed 47.4 deg.
+  Rebuilt with the bias chain at codes 0 and 63 and the plates Vth apart (benches/stab.sp), before the
+  fix: at code 0 the ramp's start gave 34.8 / 32.9 / 35.5 deg at tt / ss_cold / ff_hot and the ramp's end
+  46.9 / 50.5 / 43.2; at code 63 the hold gave 44.3 / 47.2 / 42.3. Cause: the plates' copies of vout's
+  fixed loads (224 fF a side) went to vssa, so the loop drove a common-mode load of about 0.3 pF while the
+  ramp's +-Vth/2 left the cmfb's sense pairs little gain (at ss_cold 15 dB less loop gain than with the
+  plates together): the crossover fell below the RZ-CZ zero. In hold the outputs, parted from the plates,
+  carried only their junctions, and at the top codes the crossover reached the ota's higher poles. Fix
+  (spice/iselp_replica.spice): the copies across the plates at the same differential total and MIM share,
+  20 fF a side of the plates' own routing to vssa; the outputs shorted through a node with one MIM unit to
+  vssa, parted from them while integrating. After: the replica's worst loop 51.7 deg (ss_cold, the ramp's
+  start at code 0), the worst loop 49.4 deg (the core's v1 loop at code 0, ff_hot), stab bench, the three
+  corners. The lock moved -0.3% (replica bench), so the copies carry 3 fF of trim; main's held code still
+  fell by one at tt (19 to 18, fc 0.9995 to 0.987 MHz) and ff_hot (6 to 5, 0.9956 to 0.981 MHz), where
+  the last decisions had been within 1 mV of zero: in place the lock sits 0.2 to 0.3% lower than before,
+  a shift the replica bench does not show and that was not traced further (not the hold's MIM unit: main
+  without it gave the same codes).
+- **stab bench: two ways of holding the plates gave false margins** (ff_hot, the ramp's start, code 0).
+  Through 100 Mohm to the taps the plates sat at half of Vth, since the ota's own output resistance is of
+  that order. Held to the taps by DC-only paths, each plate's common mode was fixed against the loop's own,
+  and the margin read 38.9 or 53.3 deg by whether the hold went to the ladder's nodes or to sources 2 mV
+  apart in common mode. Fix: one floating DC-only hold across the plates (1 MH and a source of Vth), which takes the
+  ramp's current and leaves the common mode to the loop.
 
 ## layout (the drawn core)
 

@@ -43,3 +43,9 @@ extraction, the blocks' own benches on the schematic.
 | WR-5 a warm wake raises locked early | end or limit the boost; locked once the bias is within 1%; an own row at <= 5 us | boost 2 us on a buffered DAC master, locked 4.9 us after en; rows wake_ready, wake_lock_bias | fixed: ready at most 4.91 us, the bias within 0.50% as locked rises |
 | WR-6 three points of the allowed range | main at {ss, ff} x {1.62, 1.98 V} x {-40, 85 C}; range_err = 0 and fc within 5% | make record-wr6 | all eight end with range_err = 0 and fc 0.985 to 1.011 MHz; ff at 1.98 V and -40 C holds code 3, one LSB short of the 4 spare (WR-3) |
 | WR-7 the mismatch spread broken down | per sample, the replica's Gm/C_R against the filter's Gm/C, the comparator's decision error in place, the code step | make record-dr5 (30 seeds: replica, comparator, ota, core) with fc_mismatch's 8 main samples | ota copies sigma 5.0% over 30 seeds; the replica's lock against the core at one code 0.719 to 1.059 MHz (sigma 7.5%); the core alone f0 sigma 4.5%, Q sigma 0.028; the comparator in place sigma 0.73 mV, about a tenth of a code; the otas' mirror and sink mismatch is the spread (docs/records.md): open with fc_mismatch (docs/records.md) |
+
+## Later findings
+
+| finding | what it asks | covered by | status |
+|---|---|---|---|
+| the replica's cmfb loop at 44 deg while integrating (ff_hot, code 4) | at least 45 deg in every state of a search | stab bench: codes 0 and 63; the replica's ramp start, end and hold | fixed: worst loop 49.4 deg (replica 51.7) |
