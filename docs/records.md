@@ -11,6 +11,12 @@ bench that holds iselp_core), "schematic" the cells' netlists. Misses are kept h
 signoff/pending. Only the last section's figures come from the model (model/iselp_model.sv);
 every other figure is from the transistors.
 
+The replica changed after most of these runs: its copies of vout's fixed loads now lie across the
+plates and its outputs are shorted through a node with a MIM unit, for the margin of its cmfb loop
+(docs/failures.md). The crossings, the mismatch runs at ff_hot and main at ff, 1.98 V, -40 C were
+run again on it; every other section comes from the design before (commit 1a5eebb), on which main
+held codes 19 and 6 at tt and ff_hot where it now holds 18 and 5.
+
 ## Calibration at the three corners, traced (WR-1)
 
 `signoff sim signoff/iselp.toml main --corner C --samples 0 -j 1` for C = tt, ss_cold, ff_hot
@@ -40,19 +46,19 @@ extracted core; the replica bench's core at the same code extracted.
 | ota_a0 (dB) | >= 60 | 64.5 | **58.7** | 60.9 | 64.4 |
 | ota_vsg_hot at 85 C (V) | <= 0.40 | 0.240 | 0.102 | 0.103 | 0.240 |
 | ota_junction_hot at 85 C (% of Id) | <= 1 | 0.026 | 0.001 | 0.001 | 0.025 |
-| cmfb_stability (deg) | >= 45 | 50.4 | 47.7 | 50.8 | 52.4 |
+| cmfb_stability (deg) | >= 45 | 51.7 | 49.5 | 55.4 | 47.2 |
 | bias_startup (us) | <= 5 | 4.70 | 2.01 | 2.15 | 3.21 |
 | idac_gmid (1/V) | <= 10 | 9.57 | 5.98 | 6.85 | 8.32 |
 | idac_gate (pF) | <= 5 | 4.19 | 4.09 | 4.08 | 4.18 |
 | idac_dnl (LSB) | +-0.5 | 0.021 | 0.009 | 0.007 | 0.020 |
 | ladder_ratio | 17.19..17.39 | 17.286 | 17.286 | 17.286 | 17.286 |
-| replica_precharge (%) | +-0.1 | 0.0003 | -0.010 | -0.002 | 0.0004 |
-| replica_lock (MHz) | 0.99..1.01 | 1.0045 | 1.0015 | **0.958** | **1.049** |
+| replica_precharge (%) | +-0.1 | 0.0025 | -0.0094 | 0.0008 | 0.0025 |
+| replica_lock (MHz) | 0.99..1.01 | 1.0060 | 1.0011 | **0.957** | **1.052** |
 | core_q | 0.700..0.714 | 0.7001 | 0.7138 | **0.6940** | **0.7201** |
 
 Misses (on signoff/pending): where the capacitors' corner runs against the transistors', the
 MIM moves and the extracted wiring (a quarter of C2's total) does not, so Q leaves its 1% and
-the replica's lock moves by -4.2% / +4.9% against the core (C_R is MIM with estimated copies of
+the replica's lock moves by -4.3% / +5.2% against the core (C_R is MIM with estimated copies of
 the wiring, the core's wiring is extracted). main was not run at these two crossings; the replica
 bench's lock error is the calibration's error there to first order. ota_a0 is 58.7 dB at ff,
 1.62 V, 85 C: the cascodes' headroom at the low supply.
@@ -87,7 +93,7 @@ in the replica and the filter, and it drags the mean down (0.937 MHz against 1.0
 | corner | held codes | fc (MHz) | Q | search |
 |---|---|---|---|---|
 | ss_cold | 33 to 55 | 0.295 to 1.039; 7 of 8 outside 0.95..1.05 | 0.413 to 0.771 | no wrong decision; smallest right margin 1.04 mV |
-| ff_hot | 3 to 15 | 0.481 to 1.046; 6 of 8 outside 0.95..1.05 | 0.513 to 0.776 | no wrong decision; smallest right margin 1.03 mV |
+| ff_hot | 3 to 15 | 0.481 to 1.046; 7 of 8 outside 0.95..1.05 | 0.513 to 0.776 | no wrong decision; smallest right margin 1.02 mV |
 
 Seed 5 at ss_cold is the worst: its search was right, but OTA2 works 90 mV off centre
 (docs/failures.md). The range holds (range_err = 0 in every seed), but at ff_hot seed 8 holds code 3,
