@@ -45,8 +45,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CIRCUIT = ["spice/iselp_bias.spice", "spice/iselp_replica.spice"]
 CODES = (0, 16, 32, 48, 63)          # the codes of blocks.sp's ota runs
 MID_CODE = 32                        # blocks.sp's other runs
-NOMINAL_CODE = 19                    # the code that the typical corner holds (main, the CI run
-                                     # in the README): the cutoff "before calibration"
+NOMINAL_CODE = 19                    # a fixed code next to the typical corner's held code: the
+                                     # cutoff "before calibration"
 C_PGA = 100e-15                      # the PGA's input, a side (fixture and core_ac.sp)
 T_CMP = 5e-9                         # the comparator's decision time: an estimate (its decision
                                      # lands within one clock, which is all the logic needs)

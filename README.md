@@ -36,11 +36,12 @@ logic's interface); the logic `rtl/iselp_cal.sv`; the core's layout `layout/isel
 
 ## Results
 
-Every figure below comes from one CI run: `.ci/run` on a clean clone of commit f1ed34f in a
+Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 165271c in a
 folder whose path holds capitals (`signoff run signoff/iselp.toml` and `signoff/iselp_core.toml`,
-43 minutes on 8 cores with the tests, over the 30 minutes that CI aims at: main's twelve runs and
-the model's three are most of it); an earlier clean-clone run of 26f478b printed the same figures.
-The commits after f1ed34f change only the docs. Every bench that holds the filter core (main, noise, wake, thd, core,
+35 minutes on 8 cores with the tests, over the 30 minutes that CI aims at: main's twelve runs and
+the model's three are most of it). That folder had no ../shared/lock beside it, so signoff's lock
+check printed N/A there; `signoff lock` in the project passes. The commits after 165271c change
+only the docs, the pending list, one comment and the make target of the datasheet's recorded runs. Every bench that holds the filter core (main, noise, wake, thd, core,
 replica, startup, and stab with the extraction's wiring lumped) simulates the drawn core's
 extraction; signoff's table marks those figures "schematic" because the other blocks are
 simulated from their netlists. The blocks' own benches (ota, idac, ladder, comparator) are on
@@ -56,24 +57,24 @@ the plots.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| fc_tt: cutoff after calibration, typical | 0.95..1.05 MHz | 0.9995 | | | main | met |
-| fc: cutoff after calibration | 0.95..1.05 MHz | 0.9995 | 0.9908 | 0.9956 | main | met |
-| fc_mismatch: 8 samples at tt | 0.95..1.05 MHz | 0.403 to 1.050, 6 of 8 outside | | | main | open: unmet after three attempts (docs/records.md) |
-| fc_2pct (stretch) | 0.98..1.02 MHz | 0.9995 | 0.9908 | 0.9956 | main | met |
-| held code, spare LSB | | 19, 19 | 39, 24 | 6, 6 | main | |
-| f0, Q at the held code | | 1.000 MHz, 0.707 | 1.003 MHz, 0.699 | 0.987 MHz, 0.713 | main | |
+| fc_tt: cutoff after calibration, typical | 0.95..1.05 MHz | 0.9870 | | | main | met |
+| fc: cutoff after calibration | 0.95..1.05 MHz | 0.9870 | 0.9908 | 0.9813 | main | met |
+| fc_mismatch: 8 samples at tt | 0.95..1.05 MHz | 0.403 to 1.050, 7 of 8 outside | | | main | open: unmet after three attempts (docs/records.md) |
+| fc_2pct (stretch) | 0.98..1.02 MHz | 0.9870 | 0.9908 | 0.9813 | main | met |
+| held code, spare LSB | | 18, 18 | 39, 24 | 5, 5 | main | |
+| f0, Q at the held code | | 0.988 MHz, 0.707 | 1.003 MHz, 0.699 | 0.973 MHz, 0.713 | main | |
 | cold_start: en to locked | <= 40 us | 25.5 | 25.5 | 25.5 | main | met |
-| warm_wake: output within 1% | <= 5 us | 1.57 | 2.19 | 2.03 | wake | met |
-| thd: 60 mVpp, 100 kHz | < 1 % | 0.394 | 0.528 | 0.316 | thd | met |
-| noise: input-referred, 1 kHz..1 MHz | < 200 uVrms | 135 | | | noise | met (row at tt) |
-| power: enabled and locked | < 36 uW | 32.5 | | | wake | met (row at tt) |
+| warm_wake: output within 1% | <= 5 us | 1.59 | 2.19 | 2.03 | wake | met |
+| thd: 60 mVpp, 100 kHz | < 1 % | 0.400 | 0.528 | 0.322 | thd | met |
+| noise: input-referred, 1 kHz..1 MHz | < 200 uVrms | 137 | | | noise | met (row at tt) |
+| power: enabled and locked | < 36 uW | 32.1 | | | wake | met (row at tt) |
 | pd_current: power-down, vdda | < 100 nA | | | 24.3 | wake | met (row at ff_hot) |
-| cmfb_stability: worst CMFB loop | >= 45 deg | 53.4 | 50.4 | 47.4 | stab | met |
+| cmfb_stability: worst CMFB loop | >= 45 deg | 51.2 | 51.7 | 49.4 | stab | met |
 | bias_startup: en or supply ramp to 1% | <= 5 us | 2.01 | 4.70 | 2.00 | startup | met |
 | logic_power: the routed logic locked, clock gated | < 36 uW | 0.41 | | | flow | met |
-| ip_power_uw (goal): power + logic_power | <= 36 uW | 32.9 | | | wake, flow | met |
-| model_match: the model against the core at the same code | <= 3 % | 2.10 | 2.03 | 1.70 | model | met |
-| model_trimmed: the model after its own calibration | <= 5 % | 1.08 | 0.56 | 2.13 | model | met |
+| ip_power_uw (goal): power + logic_power | <= 36 uW | 32.5 | | | wake, flow | met |
+| model_match: the model against the core at the same code | <= 3 % | 2.10 | 2.05 | 1.59 | model | met |
+| model_trimmed: the model after its own calibration | <= 5 % | 1.08 | 1.41 | 0.66 | model | met |
 | logic_bench, logic_reset: the rtl bench's failures, unknown outputs | 0, 0 | 0, 0 | | | rtl | met (around the model, Icarus) |
 | logic_setup, logic_hold: worst of slow and fast, 5% derate | >= 0 ns | 19.11, 0.156 | | | flow | met |
 | logic_route: violations after detailed routing | 0 | 0 | | | flow | met |
@@ -94,10 +95,10 @@ The project's own rows, the tests that the design reviews name (docs/review.md):
 | idac_gate (DR-7) | <= 5 pF | 4.12 | 4.19 | 4.07 | idac | met |
 | idac_dnl (DR-6) | +-0.5 LSB | 0.009 | 0.021 | 0.005 | idac | met |
 | ladder_ratio (DR-8) | 17.19..17.39 | 17.286 | 17.286 | 17.286 | ladder | met |
-| cmp_offset (WR-1), sigma of 8 samples in place | <= 1 mV | 0.22 | | | comparator | met |
+| cmp_offset (WR-1), sigma of 8 samples in place | <= 1 mV | 0.30 | | | comparator | met |
 | cmp_in_place (WR-1): wrong decisions on plates >= 1 mV | 0 | 0 | 0 | 0 | main | met |
-| replica_precharge (DR-8) | +-0.1 % | -0.0005 | 0.0003 | -0.0014 | replica | met |
-| replica_lock (DR-1, WR-2) | 0.99..1.01 MHz | 1.0042 | 1.0045 | 1.0013 | replica | met |
+| replica_precharge (DR-8) | +-0.1 % | -0.0009 | 0.0025 | 0.0007 | replica | met |
+| replica_lock (DR-1, WR-2) | 0.99..1.01 MHz | 1.0047 | 1.0060 | 1.0014 | replica | met |
 | wake_ready (WR-5): en to the bias within 1% with locked high | <= 5 us | 4.91 | 4.91 | 4.91 | wake | met |
 | wake_lock_bias (WR-5): the bias as locked rises | +-1 % | -0.18 | 0.50 | -0.10 | wake | met |
 | logic_abort (SR-1) | 0 | 0 | | | logic | met (RTL in Icarus, no corner) |
@@ -108,6 +109,7 @@ design falls short: under mismatch the otas' mirrors and sinks give fc from 0.3 
 ss_cold and ff_hot and a lost common mode in 3 of 30 cores; at the crossings where the
 capacitors' corner runs against the transistors', core_q and replica_lock leave their 1%; A0 is
 58.7 dB at ff, 1.62 V, 85 C; and the DAC's range has less than 4 spare LSB at ff, 1.98 V, -40 C.
+The replica is not drawn yet: its locked limits are copied, but no configuration includes them.
 Each is on signoff/pending.
 
 ## Calibration and modes

@@ -304,6 +304,10 @@ Third build (the drawn core in every whole-circuit bench; runs named, extracted 
   the last decisions had been within 1 mV of zero: in place the lock sits 0.2 to 0.3% lower than before,
   a shift the replica bench does not show and that was not traced further (not the hold's MIM unit: main
   without it gave the same codes).
+- **record-datasheet stopped before its plots** (after the replica's cmfb change). Cause: signoff sim
+  judges every row at every corner it runs, and power, a row at tt alone, is 38.5 uW at ff_hot, so it
+  exited non-zero and make went no further. Fix: the target goes on to docs/plots.py, which stops on a
+  missing record.
 - **stab bench: two ways of holding the plates gave false margins** (ff_hot, the ramp's start, code 0).
   Through 100 Mohm to the taps the plates sat at half of Vth, since the ota's own output resistance is of
   that order. Held to the taps by DC-only paths, each plate's common mode was fixed against the loop's own,

@@ -14,8 +14,9 @@ every other figure is from the transistors.
 The replica changed after most of these runs: its copies of vout's fixed loads now lie across the
 plates and its outputs are shorted through a node with a MIM unit, for the margin of its cmfb loop
 (docs/failures.md). The crossings, the mismatch runs at ff_hot and main at ff, 1.98 V, -40 C were
-run again on it; every other section comes from the design before (commit 1a5eebb), on which main
-held codes 19 and 6 at tt and ff_hot where it now holds 18 and 5.
+run again on it, and the figures marked CI come from the CI run in the README; every other figure
+comes from the design before (commit 1a5eebb), on which main held codes 19 and 6 at tt and ff_hot
+where it now holds 18 and 5.
 
 ## Calibration at the three corners, traced (WR-1)
 
@@ -193,11 +194,11 @@ the DAC law still linear in the code missed model_match at tt, 85 C (3.66%; docs
 `make record-model-thd`: a 100 kHz differential tone, 20 to 600 mVpp in 16 steps and 60 mVpp,
 THD of the differential output (harmonics 2 to 10 over two periods, as the thd bench).
 
-| corner's set | held code | VL (mV) | THD at 60 mVpp (%) | HD3 (dBc) | extracted core / whole circuit (%) | input at 1% THD (mVpp) |
+| corner's set | held code | VL (mV) | THD at 60 mVpp (%) | HD3 (dBc) | extracted core / whole circuit (%, CI) | input at 1% THD (mVpp) |
 |---|---|---|---|---|---|---|
-| tt | 20 | 97.1 | 0.367 | -48.7 | 0.392 / 0.394 | 97.0 |
+| tt | 20 | 97.1 | 0.367 | -48.7 | 0.392 / 0.400 | 97.0 |
 | ss_cold | 43 | 81.7 | 0.513 | -45.8 | 0.521 / 0.528 | 82.4 |
-| ff_hot | 6 | 115.3 | 0.262 | -51.6 | 0.313 / 0.316 | 114.3 |
+| ff_hot | 6 | 115.3 | 0.262 | -51.6 | 0.313 / 0.322 | 114.3 |
 
 | input (mVpp) | 20 | 31.5 | 49.5 | 60 | 78.0 | 97.8 | 122.7 | 193.1 | 303.9 | 600 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -293,7 +294,7 @@ ota side's charge (3.3 to 3.7% of C_R) is turned round at the chop, which leaves
 term, and the pairs' tanh adds a second-order rise of about (20 mV / VL)^2.
 
 **The transistor mismatch run misses, and the model reproduces only part of the reason.**
-fc_mismatch at tt gives 0.403 to 1.050 MHz with 6 of 8 outside, and ss_cold reaches down to
+fc_mismatch at tt gives 0.403 to 1.050 MHz with 7 of 8 outside (CI), and ss_cold reaches down to
 0.295 MHz (record-mismatch). The replica's lock against the core at one code has sigma 7.5% about
 a mean of 0.937 MHz (dr5). The model reproduces the part that comes from the ratio between ota
 copies: about 5% sigma, symmetric about the nominal, with a third of parts outside. It does not
