@@ -51,14 +51,11 @@ clp  voutp 0 100f
 cln  voutn 0 100f
 
 * the replica, its ladder and comparator enabled as in a search (pol = 0, chop = 0: the ota's
-* inputs on the Vs taps, -Vs); rst, pre and chop from kit buffers
+* inputs on the Vs taps, -Vs)
 xlad vref en 0 vs_p vs_n vth_p vth_n vdda 0 ladder
-vrst rst_s 0 dc 0
-vpre pre_s 0 dc 0
-xdrst rst_s 0 0 vdrv vdrv rst  sky130_fd_sc_hd__buf_1
-xdpre pre_s 0 0 vdrv vdrv pre  sky130_fd_sc_hd__buf_1
-xdchp 0     0 0 vdrv vdrv chop sky130_fd_sc_hd__buf_1
-xrep vs_p vs_n vth_p vth_n vcm bias rst pre chop en repp repn vdda 0 c3o c3i iselp_replica_loop
+vrst rst 0 dc 0
+vpre pre 0 dc 0
+xrep vs_p vs_n vth_p vth_n vcm bias rst pre 0 en repp repn vdda 0 c3o c3i iselp_replica_loop
 xcmp 0 0 en repp repn vcm cmpp cmpn vdda 0 comparator
 * The plates' state: a floating DC-only hold (1 MH, open above a few Hz) across the plates, set
 * to the ladder's Vth (the ramp's start) or to zero (its end). It takes the ramp's current

@@ -41,9 +41,7 @@ folder whose path holds capitals (`signoff run signoff/iselp.toml` and `signoff/
 35 minutes on 8 cores with the tests, over the 30 minutes that CI aims at: main's twelve runs and
 the model's three are most of it). That folder had no ../shared/lock beside it, so signoff's lock
 check printed N/A there; `signoff lock` in the project passes. The commits after 165271c change
-only the docs, the pending list, one comment, the make target of the datasheet's recorded runs and
-the stab bench's drive of the replica's rst, pre and chop (kit buffers; ff_hot rerun: the same
-worst loop, 49.4 deg, every loop within 0.05 deg). Every bench that holds the filter core (main, noise, wake, thd, core,
+only the docs, the pending list, one comment and the make target of the datasheet's recorded runs. Every bench that holds the filter core (main, noise, wake, thd, core,
 replica, startup, and stab with the extraction's wiring lumped) simulates the drawn core's
 extraction; signoff's table marks those figures "schematic" because the other blocks are
 simulated from their netlists. The blocks' own benches (ota, idac, ladder, comparator) are on

@@ -308,6 +308,10 @@ Third build (the drawn core in every whole-circuit bench; runs named, extracted 
   judges every row at every corner it runs, and power, a row at tt alone, is 38.5 uW at ff_hot, so it
   exited non-zero and make went no further. Fix: the target goes on to docs/plots.py, which stops on a
   missing record.
+- **stab bench: kit buffers on the replica's rst, pre and chop left ss_cold unsolved.** With the
+  controls from buf_1 cells (as en and the code bits), the ramp's start at code 63 at ss_cold found its
+  operating point only by a transient op, which the bench's post rejects, in four steps of Vth and in
+  eight; tt and ff_hot gave every loop within 0.05 deg. The controls stay DC sources at the rails.
 - **stab bench: two ways of holding the plates gave false margins** (ff_hot, the ramp's start, code 0).
   Through 100 Mohm to the taps the plates sat at half of Vth, since the ota's own output resistance is of
   that order. Held to the taps by DC-only paths, each plate's common mode was fixed against the loop's own,
