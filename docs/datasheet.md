@@ -39,7 +39,9 @@ real-number model. The runs are:
 
 Operating range: vdda = vccd from 1.62 to 1.98 V, -40 to 85 C. Corners of the sign-off: tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V,
-85 C, resistors and capacitors low).
+85 C, resistors and capacitors low). The filter is designed and signed off for the tt, ss and ff
+transistor corners. The skewed corner fs is outside its range: there the DTMOS pairs lose their
+drain headroom, and the search ends at code 63 with range_err.
 
 ## Modes and timing
 
