@@ -4,9 +4,10 @@
     bench  benches/rtl/iselp_rtl_tb.sv at the typical corner's parameters, every case (cold start,
            warm wake, cal, en dropped in a search, comparator offset), and its cold start alone
            at the two DAC-limit sets (the search must end at 63 and at 0 with range_err high)
-    reset  tests/logic/tb_reset.sv (the logic alone, a long random run) and
-           benches/rtl/iselp_reset_tb.sv (the IP's pins around the model: code, locked,
-           range_err known, voutp and voutn numbers)
+    reset  tests/logic/tb_reset.sv (the logic alone, a long random run),
+           tests/logic/tb_reset_off.sv (the logic alone, en low from power-up through a pulse
+           on rst_n) and benches/rtl/iselp_reset_tb.sv (the IP's pins around the model: code,
+           locked, range_err known, voutp and voutn numbers)
 and prints two figures for signoff's rows logic_bench and logic_reset:
     failures = N    the bench runs' failures, and the reset tests' failures other than unknown
                     outputs (so that none is lost)
@@ -44,6 +45,7 @@ RUNS = {
     "rtl_dac_bottom": ("bench", "iselp_rtl_tb", BENCHES, (MODEL, RTL), ("+cases=cold", "+limit=0"), (TT, DAC_BOTTOM)),
     "reset_ip": ("reset", "iselp_reset_tb", BENCHES, (MODEL, RTL), (), (TT, None)),
     "reset_logic": ("reset", "tb_reset", LOGIC, (RTL,), (), ()),
+    "reset_off": ("reset", "tb_reset_off", LOGIC, (RTL,), (), ()),
 }
 
 _LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*(\*?=)\s*(\S+)\s*$")

@@ -33,8 +33,10 @@
 // from a gated state), so a shorter pulse may be ignored. A cal that rises again during a
 // search restarts it.
 //
-// Simulation: the asynchronous clears act on an event, so a bench must drive rst_n low after
-// time 0 (from unknown or high), as ngspice's d_cosim and the tests in tests/logic do.
+// Simulation: the asynchronous clears are nets set in always_comb, which runs once at time 0
+// after the flops' processes have started, so a clear low from time 0 reaches them as an edge:
+// rst_n low clears every output whatever en is, at any time; en held low from power-up clears
+// the mode state. The held code is known only once rst_n has been low.
 //
 // Outputs are flops (no decode glitches into the analog), except code, a mux between the
 // trial and the held code selected by a flop, and locked, which also falls at once on a
@@ -90,11 +92,15 @@ module iselp_cal #(
     S_CMP    = 4'd9    // trial: cmp_clk pulse, the ota still on C_R; decide at its end
   } state_t;
 
-  // ---- resets and the clock gate
+  // ---- resets (always_comb: see Simulation above) and the clock gate
+  logic hold_rst_n;  // held code: rst_n alone
   logic mode_rst_n;  // mode state: rst_n and en
   logic cal_rst_n;   // cal synchroniser and acknowledge: also cleared while cal = 0
-  assign mode_rst_n = rst_n & en;
-  assign cal_rst_n  = rst_n & en & cal;
+  always_comb begin
+    hold_rst_n = rst_n;
+    mode_rst_n = rst_n & en;
+    cal_rst_n  = rst_n & en & cal;
+  end
 
   logic   gclk, cg_en;
   logic   en_s1, en_s2, cal_s1, cal_s2, cal_ack;
@@ -267,8 +273,8 @@ module iselp_cal #(
     end
 
   // ---- held code: replaced only when a search completes; cleared by rst_n alone
-  always_ff @(posedge gclk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge gclk or negedge hold_rst_n)
+    if (!hold_rst_n) begin
       held_code  <= '0;
       held_valid <= 1'b0;
       held_rerr  <= 1'b0;

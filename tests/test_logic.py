@@ -95,6 +95,10 @@ class LogicBenches(unittest.TestCase):
         """No unknown output after reset, through a long random run."""
         self.check("tb_reset")
 
+    def test_reset_off(self):
+        """en low from power-up, rst_n pulsed after time 0: every output 0, then a search."""
+        self.check("tb_reset_off")
+
     def test_cosim_wrapper(self):
         """The d_cosim wrapper: bit order, pass-through, held outputs with no clock."""
         self.check("tb_cosim", (WRAPPER, RTL))

@@ -47,13 +47,14 @@ class Figures(unittest.TestCase):
 
     LOGS = {"rtl_tt": "RESULT failures=4 x_outputs=1\n", "rtl_dac_top": "x\nRESULT failures=2 x_outputs=0\n",
             "rtl_dac_bottom": "RESULT failures=0 x_outputs=0\n", "reset_ip": "RESULT failures=7 x_outputs=3\n",
-            "reset_logic": "RESULT failures=1 x_outputs=1 gated_edges_locked=0 gated_edges_off=0\n"}
+            "reset_logic": "RESULT failures=1 x_outputs=1 gated_edges_locked=0 gated_edges_off=0\n",
+            "reset_off": "RESULT failures=5 x_outputs=2 gated_edges_locked=0 gated_edges_off=0\n"}
 
     def test_known_answer(self):
         with mock.patch.object(rtl, "run_bench", fake_runs(self.LOGS)):
             status, out = run_main()
         self.assertEqual(status, 0)
-        self.assertEqual(out, "failures = 10\nx_outputs = 5\n")
+        self.assertEqual(out, "failures = 13\nx_outputs = 7\n")
 
     def test_known_answer_swapped(self):
         # the bench's and the reset test's counts exchanged give other figures
@@ -61,7 +62,7 @@ class Figures(unittest.TestCase):
         with mock.patch.object(rtl, "run_bench", fake_runs(logs)):
             status, out = run_main()
         self.assertEqual(status, 0)
-        self.assertEqual(out, "failures = 12\nx_outputs = 5\n")
+        self.assertEqual(out, "failures = 15\nx_outputs = 7\n")
 
     def test_figures_direct(self):
         results = {label: (0, 0) for label in rtl.RUNS}
@@ -136,7 +137,7 @@ class CannotRun(unittest.TestCase):
         good = "RESULT failures=0 x_outputs=0\n"
         for bad in ("", "no result\n", "RESULT failures=0\n", "RESULT failures=x x_outputs=0\n",
                     good + good, "  " + good):
-            for label in ("rtl_tt", "reset_logic"):
+            for label in ("rtl_tt", "reset_logic", "reset_off"):
                 logs = dict({k: good for k in rtl.RUNS}, **{label: bad})
                 with self.subTest(label=label, log=bad), mock.patch.object(rtl, "run_bench", fake_runs(logs)):
                     self.check_fails()

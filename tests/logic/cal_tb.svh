@@ -16,7 +16,11 @@ localparam int SEARCH = 2 + BOOST + CM + 6 * TRIAL + 1;  // en synchroniser .. l
 localparam int WAKE = 2 + BOOST + 44 + 1;
 
 logic clk = 1'b0, clk_run = 1'b1;
+`ifdef CAL_TB_OFF_AT_POWER_UP
+logic rst_n = 1'b1, en = 1'b0, cal = 1'b0;  // known from time 0: set before any process starts
+`else
 logic rst_n, en, cal;  // unknown until power_on_reset drives them
+`endif
 logic cmp = 1'b0;
 logic [5:0] code;
 logic boost, pol, rep_en, rep_rst, rep_pre, rep_chop, cmp_clk, locked, range_err;

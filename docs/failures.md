@@ -170,11 +170,15 @@ schematic):
   restart at reset). Fix: the hold mux is repeated in XSPICE gates in spice/iselp_cal_cosim.spice:
   the same deck gives code 27, locked 1 at the .op and a gain of 27 through the .ac probe. The
   calibration transient must be a run's first analysis.
-- **Logic bench: flops stayed unknown when en was 0 from time 0** (tests/logic/tb_cosim.sv, first
-  version). Cause: the mode state's clear is rst_n & en; with en initialised to 0 before time 0 the
-  clear never had an edge, and rst_n falling later made none either. Not a circuit fault (the
-  clear is a level in silicon), but a bench must give rst_n an event after time 0: the RTL header
-  says so, and every bench in tests/logic starts rst_n, en and cal unknown.
+- **The logic's outputs stayed unknown after rst_n when en was low from power-up** (Icarus; first
+  in tests/logic/tb_cosim.sv's first version, then in a power-up with en = 0 and rst_n = 1 from
+  time 0 and rst_n pulsed low at 10 ns: code, locked and the replica controls x, 100 ns and 2 us
+  after the pulse). Cause: the mode state's clear rst_n & en was a continuous assignment, 0 before
+  the flops' processes started, so it never had an edge, and a pulse on rst_n made none either.
+  The first fix was a rule for benches (rst_n driven after time 0, en unknown), which an MCU
+  holding en low breaks. Fix: the clears are set in always_comb, which runs at time 0 after the
+  flops' processes start; the case stays as tests/logic/tb_reset_off.sv, in logic_reset (80
+  unknown outputs before, 0 after). The routed logic is unchanged (261 cells, same slacks).
 - **idac: DNL spread under mismatch.** 16 fixed seeds of benches/idac.sp at tt (tt_mm models, run in
   /tmp) gave sigma(dnl_31_32) = 0.48 LSB, worst 0.90, with a binary MSB of 32 units. Cause: the
   31 -> 32 step compares 63 units of moderate-inversion devices (gm/Id 20, 2.5 mV sigma(Vt) a unit),
