@@ -1,6 +1,6 @@
 ISELP idac bench: bias + idac + the bias-node load of the level above
 * The DUT: bias feeds the idac's master (iref) and, while boost, the pull-up of its common gate (cg); the
-* idac sinks Iu*(44 + code) from node `bias` and bias sinks its CTAT offset ioff from the same node (probe Vct).
+* idac sinks Iu*(24 + code) from node `bias` and bias sinks its CTAT offset ioff from the same node (probe Vct).
 * `bias` carries the level above's PMOS master (3 tail units, diode) and 24 tail-unit gates whose drains sit at
 * a 0.9 V bench node, and the top level's power-down pull-up on `bias`.
 * Bench signals reach the DUT through 1 kohm with 1 ns edges. Separate supplies measure bias,
@@ -237,9 +237,9 @@ ac lin 1 100k 100k
 let y = 1/v(iref)
 let cgate_pf = imag(y)/(2*pi*100e3)*1e12
 let gcg = real(y)
-* gm/Id of a unit: the master (13 units, a diode while boost is low) carries 13 Iu; every unit shares its gate,
+* gm/Id of a unit: the master (9 units, a diode while boost is low) carries 9 Iu; every unit shares its gate,
 * so this is every unit's gm/Id at every code
-let gmid_unit_per_v = gcg/(13*tran1.lsb)
+let gmid_unit_per_v = gcg/(9*tran1.lsb)
 
 print cgate_pf gmid_unit_per_v
 

@@ -100,15 +100,15 @@ set CMFB_ROWS {
     {IN  n 0.42 0.5 1 {enb vssa} {en}                 1 sub}
     {L0  n 0.42 1 2 {s1 vssa s2} {enb enb}            1 sub}
     {L2  n 0.42 1 2 {dmp vssa cmc} {enb enb}          1 sub}
-    {RZ  res 0.35 9 14 {cz _1 _1 _2 _2 _3 _3 _4 _4 _5 _5 _6 _6 cmc}
-                       {_a _a _b _b _c _c _d _d _e _e _f _f _g _g} } }
+    {RZ  res 0.35 9 16 {cz _1 _1 _2 _2 _3 _3 _4 _4 _5 _5 _6 _6 _7 _7 cmc}
+                       {_a _a _b _b _c _c _d _d _e _e _f _f _g _g _h _h} } }
 }
 # CMFB: row 0, the loop's zero and start-charge capacitors CZ (24 x 24, to vssa) and CK
 #   (9.375 x 24, the row's height, as in the schematic; LVS compares
 #   a MIM's area); row 1, the sense pairs MC1A/MC1B and MC2A/MC2B (W 2 L 4, a pair on its
 #   shared source, in its own well on that source), MIP and the pull-ups MCH1/MCH2; row 2, the
 #   cascoded tails MT1A - MT1B, MT2A - MT2B; row 3, the mirror MND - MNM (W 3 L 3), MIN, the
-#   clamps MCL0..3 and RZ (fourteen strips of L 9 in series, as in the schematic).
+#   clamps MCL0..3 and RZ (sixteen strips of L 9 in series, as in the schematic).
 
 # Block ports: the block's net -> the core's net (iselp_core.spice: XOTA1, XOTA2, XCMFB1/2).
 set OTA1_PORTS {ina_p vinp ina_n vinn inb_p voutn inb_n voutp out_p v1p out_n v1n cmc cmc1 bias bias en en vdda vdda vssa vssa}

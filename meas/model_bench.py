@@ -9,8 +9,8 @@ A command bench (signoff/iselp.toml, bench model): signoff gives the corner's he
      plates; the ladder's taps; one MIM unit. benches/model/bias_tran.sp: the bias chain's steps,
      with the drawn core on it.
   2  The parameters (meas.model_fit): Gm(code) = gm_unit * (n0 + code - dac_curv * code^2) by
-     least squares over
-     the five codes; gmb_ratio, fp, A0 and the ota's pin capacitances interpolated at the code
+     least squares over the five codes, or over those below the otas' Gm peak where the top codes
+     lie past it (ff, 85 C; dac_top_code, the law's last code); gmb_ratio, fp, A0 and the ota's pin capacitances interpolated at the code
      where the model locks; C1 and C2 from the core's netlist (its MIM units, each the simulated
      unit's capacitance, and its wiring) plus the ota's output, the pairs' inputs and, on vout,
      the PGA's 100 fF a side; C_R (integrating and held) and the replica's Gm from the replica's
@@ -94,7 +94,8 @@ def interpolate(table, code, key):
 def blocks(folder, log_text, netlist_text):
     """Everything that the parameters need, from blocks.sp's files and log and the netlist."""
     table = {code: ota_at_code(folder, code) for code in CODES}
-    gm_unit, n0, dac_curv, dac_resid = model_fit.dac_law(CODES, [table[c]["gm_a"] for c in CODES])
+    law_codes, law_gm = model_fit.rising(CODES, [table[c]["gm_a"] for c in CODES])
+    gm_unit, n0, dac_curv, dac_resid = model_fit.dac_law(law_codes, law_gm)
     v, (i,) = wrdata.read(os.path.join(folder, "ota_dc.dat"), 1)
     vl, _, vl_resid = model_fit.linear_range(v, i)
     f, (i_gm,) = wrdata.read(os.path.join(folder, "rep_gm.dat"), 1, complex_values=True)
@@ -113,7 +114,7 @@ def blocks(folder, log_text, netlist_text):
     c1_pass, n1 = model_fit.node_pair(mims, caps, "v1p", "v1n", size, c_unit)
     c2_pass, n2 = model_fit.node_pair(mims, caps, "voutp", "voutn", size, c_unit)
     mid = table[MID_CODE]
-    return {"table": table, "gm_unit": gm_unit, "n0": n0, "dac_curv": dac_curv, "dac_resid": dac_resid, "vl": vl, "vl_resid": vl_resid,
+    return {"table": table, "gm_unit": gm_unit, "n0": n0, "dac_curv": dac_curv, "dac_resid": dac_resid, "dac_top": law_codes[-1], "vl": vl, "vl_resid": vl_resid,
             "gmr_ratio": gm_r / (mid["gm_a"] + mid["gm_b"]), "c_r": c_r, "c_rh": c_rh, "c_unit": c_unit,
             "r_ladder": vth / vs, "vs_per_vref": vs / vref,
             "c1_pass": c1_pass, "c2_pass": c2_pass, "units_c1": n1, "units_c2": n2}
@@ -253,6 +254,7 @@ def main():
         "fc_model_mhz": fc_model, "fc_core_mhz": fc_core, "q_model": trimmed["q"], "q_core": core["q"],
         "fc_nominal_mhz": nominal["fc_hz"] / 1e6,
         "gm_unit_ns": params["gm_unit"] * 1e9, "n0": params["n0"], "dac_resid_pct": 100 * got["dac_resid"],
+        "dac_top_code": got["dac_top"],
         "dac_curv": params["dac_curv"],
         "gm_a_us": params["gm_unit"] * (params["n0"] + code - params["dac_curv"] * code ** 2) * 1e6, "gmb_ratio": params["gmb_ratio"],
         "vl_mv": params["vl"] * 1e3, "vl_resid_pct": 100 * got["vl_resid"], "a0_db": 20 * math.log10(params["a0"]),

@@ -95,6 +95,19 @@ def linear_range(v, i):
     return vl, float(abs(gm)), resid
 
 
+def rising(codes, gm):
+    """The codes and their Gm up to the last one whose Gm is above the code's before it: at ff, 85 C
+    the DAC's top codes lie past the otas' Gm peak (the pairs' source-drain headroom), where no
+    search at that corner goes, and the law below is fitted under the peak."""
+    codes, gm = list(codes), list(gm)
+    if not codes or len(codes) != len(gm):
+        raise MeasureError("the codes and their Gm differ in number")
+    keep = 1
+    while keep < len(gm) and gm[keep] > gm[keep - 1]:
+        keep += 1
+    return codes[:keep], gm[:keep]
+
+
 def dac_law(codes, gm):
     """(gm_unit, n0, dac_curv, worst relative residual) of Gm(code) = gm_unit * (n0 + code -
     dac_curv * code^2), by least squares over the codes (four or more)."""

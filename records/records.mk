@@ -12,13 +12,16 @@
 #   make record-trace      main's traced search at the three corners (WR-1)
 #   make record-crossings  each block's shortest bench at the crossings (ss_cold, ff_hot_lv,
 #                          ff_rc_high, ss_rc_low)
+#   make record-crossings-main  main (a cold start with the logic, then fc at the held code) at
+#                          ff_rc_high and ss_rc_low: fc, range_err and the held code
 #   make record-datasheet  main and wake at the three corners, then the datasheet's plots
 #                          (docs/plots.py -> docs/*.png) from those runs and the model's records
 RECORDS := records/records.toml
 REC_JOBS ?= 6
 REC = signoff sim $(RECORDS)
 
-.PHONY: record-datasheet record-dr5 record-settle record-drift record-mismatch record-wr6 record-trace record-crossings
+.PHONY: record-datasheet record-dr5 record-settle record-drift record-mismatch record-wr6 record-trace record-crossings \
+  record-crossings-main
 record-dr5: all
 	$(REC) replica comparator ota core --corner tt --samples 30 -j $(REC_JOBS) --out build/records/dr5
 
@@ -46,6 +49,9 @@ record-trace: all
 record-crossings: all
 	$(REC) ota idac comparator ladder replica core stab startup --corner ss_cold,ff_hot_lv,ff_rc_high,ss_rc_low \
 	  --samples 0 -j $(REC_JOBS) --out build/records/crossings
+
+record-crossings-main: all
+	$(REC) main --corner ff_rc_high,ss_rc_low --samples 0 -j 2 --out build/records/crossings_main
 
 # power, a row at tt alone, misses at ff_hot here, so signoff sim exits non-zero; a missing record
 # stops docs/plots.py

@@ -1,9 +1,10 @@
-* iselp_bias: the bias chain (hand-written). bias (PTAT core) -> idac, which sinks Iu*(44 + code) from `bias`, plus
+* iselp_bias: the bias chain (hand-written). bias (PTAT core) -> idac, which sinks Iu*(24 + code) from `bias`, plus
 * bias's CTAT offset ioff on the same node; `bias` is the gate and drain of the PMOS master of THREE tail units, and
-* every tail in the core and the replica is a tail unit on `bias`, so it carries (ioff + Iu*(44 + code)) / 3.
+* every tail in the core and the replica is a tail unit on `bias`, so it carries (ioff + Iu*(24 + code)) / 3.
 * Why three: the idac's units must be in strong inversion (gm/Id <= 10 at ss, -40 C) with the common gate
-* under 5 pF, which needs about 22 nA a unit at ss, -40 C (30 nA at tt); with the tails' current fixed
-* by the filter, the DAC's current is 1.5 x the tails' pair current.
+* under 5 pF, which needs about 22 nA a unit at ss, -40 C; with the tails' current fixed by the filter, the
+* DAC's current is 1.5 x the tails' pair current. The DAC's span (N0 = 24, a master of 9 units) gives 31 nA a
+* unit at ss, -40 C and 43 nA at tt.
 * Why ioff: the core's PTAT/R current rises 44 % from -40 to 85 C where the filter's need rises 30 %; a CTAT share of
 * the DAC's current (VGS/R2, 0.25 uA at tt) flattens it, so that the need over the whole range plus 3 sigma of bias
 * mismatch fits the DAC (range budget, docs/blocks.md).

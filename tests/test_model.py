@@ -107,6 +107,25 @@ class DacLaw(unittest.TestCase):
             model_fit.dac_law([0, 16, 32], [1e-6, 2e-6, 3e-6])
 
 
+class Rising(unittest.TestCase):
+    def test_known_answer(self):
+        codes = [0, 16, 32, 48, 63]
+        # flat past the peak at the top: code 63 left out
+        self.assertEqual(model_fit.rising(codes, [5.2, 7.4, 9.2, 10.11, 10.08]), ([0, 16, 32, 48], [5.2, 7.4, 9.2, 10.11]))
+        self.assertEqual(model_fit.rising(codes, [1, 2, 3, 4, 5]), (codes, [1, 2, 3, 4, 5]))
+        # a fall at code 16 leaves one code, which the law refuses
+        got = model_fit.rising(codes, [5, 4, 6, 7, 8])
+        self.assertEqual(got, ([0], [5]))
+        with self.assertRaises(MeasureError):
+            model_fit.dac_law(*got)
+
+    def test_bad_input(self):
+        with self.assertRaises(MeasureError):
+            model_fit.rising([0, 16, 32], [1, 2])
+        with self.assertRaises(MeasureError):
+            model_fit.rising([], [])
+
+
 class Netlist(unittest.TestCase):
     TEXT = (CASES / "core_caps.spice").read_text()
 

@@ -98,13 +98,16 @@ s.mos(2300, 150, "M15", "nfet_01v8_lvt", 4, 1, "s", "ng", "vssa", "vssa")
 s.save(os.path.join(HERE, "bias.sch"))
 
 # ------------------------------------------------------------------ idac
-UL = 20; N0 = 44; M = 13
+UL = 20; N0 = 24; M = 9
 s = S()
-s.text(-200, -900, """idac: 6-bit binary NMOS current DAC in strong inversion; sinks Iu*(N0 + code) from ibias, N0 = 44 (bias adds its CTAT
+s.text(-200, -900, """idac: 6-bit binary NMOS current DAC in strong inversion; sinks Iu*(N0 + code) from ibias, N0 = 24 (bias adds its CTAT
 offset ioff to the same node). Unit: two thick-oxide nfet_g5v0d10v5 W = 0.42 L = 20 in series (one 0.42/40 device; the kit's
 bins end at L = 20): a third of the thin oxide's Cox, so strong inversion at a few tens of nA costs a ninth of the gate area;
-gm/Id about 9.2 (ss, -40 C) / 7.0 (tt) / 5.7 (ff, 85 C), about 35 fF of gate a unit.
-Master: 13 units fed by iref = 2 Ic (Iu = 30 nA at tt). Common gate cg: 13 + 44 + 63 = 120 units, about 4.2 pF (limit 5 pF).
+gm/Id 8.0 (ss, -40 C) / 6.1 (tt) / 5.0 (ff, 85 C) (idac bench), about 35 fF of gate a unit.
+Master: 9 units fed by iref = 2 Ic (Iu = 43 nA at tt). Common gate cg: 9 + 24 + 63 = 96 units, about 3.4 pF (limit 5 pF).
+N0 and the master set the span: the passives' corners alone (res_high_po +-14%, MIM +-15%) move the needed Gm 1.8:1, so
+I(63)/I(0) is about 3.1 (N0 + ioff/Iu = 30 units at tt), and the search ends inside the range where the passives run
+against the transistors (codes 4 and 52 at ss, -40 C, RC low and ff, 85 C, RC high; main). An LSB is then up to 2.4% of fc.
 Bit k = 2^k units (b0 1 ... b5 32); every unit a separate pair of single-finger devices (the kit scales its corner Vth shift
 with an instance's total W, docs/failures.md); the two devices of a group share their middle node. Each bit's units are
 steered to ibias (bk = 1) or to vdda (bk = 0), so their drains never float and a code change leaves cg alone.
@@ -125,7 +128,7 @@ s.mos(100, 700, "M3", "nfet_01v8", 0.42, 0.15, "cg", "enb", "vssa", "vssa")
 s.mos(100, 850, "M3i", "nfet_01v8", 0.42, 0.15, "iref", "enb", "vssa", "vssa")
 s.mos(100, 1000, "Mmdc", "nfet_01v8", 0.42, 0.15, "md", "enb", "vssa", "vssa")
 s.mos(100, 1150, "Mfsc", "nfet_01v8", 0.42, 0.15, "fs", "enb", "vssa", "vssa")
-s.text(260, -160, "master: 13 units (M4a over M4b), drain iref, gate cg")
+s.text(260, -160, "master: 9 units (M4a over M4b), drain iref, gate cg")
 s.mos(300, 0, f"M4a[{M-1}:0]", "nfet_g5v0d10v5", 0.42, UL, "iref", "cg", "mm", "vssa")
 s.mos(300, 150, f"M4b[{M-1}:0]", "nfet_g5v0d10v5", 0.42, UL, "mm", "cg", "vssa", "vssa")
 s.text(260, 1250, """buffer (boost = 1): Msa joins iref to md; Mf (pfet_01v8_lvt W/L = 20/0.5, own well on its source, weak inversion

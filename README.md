@@ -22,7 +22,7 @@ docs/datasheet.md; signoff/pending lists what is open, each with its reason.
                    | OTA2: A(v1)  + B(-vout) -> C2 (vout), 10 MIM units  |
                    | CMFB1, CMFB2 (integrating, 0.6 V)                   |
                    +------------------------^----------------------------+
- bias (PTAT + CTAT offset) -> idac: Iu*(44 + code) -> PMOS master (3 tail units) -> `bias` -> every tail
+ bias (PTAT + CTAT offset) -> idac: Iu*(24 + code) -> PMOS master (3 tail units) -> `bias` -> every tail
  vref -> ladder (r = Vth/Vs = 121/7) -> replica integrator (ota, cmfb, C_R = 12 MIM units, chop)
             -> auto-zeroed preamplifier + StrongARM --> cmp
  clk rst_n en cal -> iselp_cal (SAR, d_cosim) -> code[5:0] boost rep_* cmp_clk locked range_err
@@ -142,7 +142,7 @@ temperature calls for cal (the recorded drift is in docs/records.md).
 
 The filter core is drawn by layout/iselp_core.tcl (Magic, the kit's device generators for every
 transistor, resistor strip and MIM unit; common-centroid DTMOS pairs with dummies, interdigitated
-mirrors, one common-centroid MIM array with a dummy ring), 199 x 143 um. `make layout` writes the
+mirrors, one common-centroid MIM array with a dummy ring), 211 x 142 um. `make layout` writes the
 GDS and the LVS netlist under build/; signoff/iselp_core.toml holds its DRC, LVS, extraction and
 the row thd on the extraction, and signoff/iselp.toml simulates the extraction in every bench
 that holds the core. The PNG is written by layout/png.py from the GDS.

@@ -23,50 +23,59 @@ block departs from the plan, the row says so and docs/failures.md says why.
 ## Bias distribution (one current, everything scales with it)
 
 ```
-bias (PTAT core, iref = 2 Ic) --> idac master (13 units) --> idac: Iu * (44 + code) sunk from `bias`
+bias (PTAT core, iref = 2 Ic) --> idac master (9 units) --> idac: Iu * (24 + code) sunk from `bias`
 bias's CTAT offset ioff = VGS/R2 -----------------------------------> also sunk from `bias`
 `bias`: gate and drain of a PMOS master of 3 tail units (spice/iselp_bias.spice)
 every tail in ota / cmfb (core and replica) = tail units, gate = `bias`, source = vdda
 ```
 
 - **Tail unit**: `sky130_fd_pr__pfet_01v8_lvt` W=2 L=8 nf=1, source at vdda, gate at `bias`
-  (strong inversion). Each carries (ioff + Iu*(44 + code)) / 3; every consumer of `bias` uses
+  (strong inversion). Each carries (ioff + Iu*(24 + code)) / 3; every consumer of `bias` uses
   whole tail units (or units in series for a fraction), so its current is an exact multiple of
   the master's.
 - **Iu**, the DAC's unit current, scales as 1/R of the bias core's resistor (8 units of 40 um):
   the one number that rescales every tail. idac bench (schematic, the CI run of the README's
-  results table): Iu = 29.9 / 21.8 / 38.9 nA at tt / ss_cold / ff_hot.
+  results table): Iu = 43.2 / 31.4 / 56.2 nA at tt / ss_cold / ff_hot.
 - In power-down the top level pulls `bias` to vdda.
 
 ## Range budget, in Gm
 
 The pairs run in weak inversion, so each pair's Gm follows its tail current, which follows the
-DAC's total current I(code) = ioff + Iu*(44 + code). The DAC is 6-bit binary (WR-3 of the design
-review of the whole circuit), so its span is fixed by the offset: I(63)/I(0) = 2.20 / 2.11 /
-2.25 at tt / ss_cold / ff_hot (idac bench, schematic, the same CI run), under the 2.26:1 that keeps the
-quantization term within +-1% of fc (one LSB is 1/(N0eff + code) of Gm: 2.0% at code 0 at tt,
-so half an LSB is 1.0%). The offset ioff is CTAT, so the needed code moves less with temperature
-than the PTAT core alone would (44% from -40 to 85 C against the filter's 30%).
+DAC's total current I(code) = ioff + Iu*(24 + code). The DAC is 6-bit binary (WR-3 of the design
+review of the whole circuit), so its span is fixed by the offset: I(63)/I(0) = 3.11 / 2.92 /
+3.22 at tt / ss_cold / ff_hot (idac bench, schematic, the same CI run). The passives set that
+span: Iu follows 1/R of the bias resistor (res_high_po, -15% / +14% at the kit's corners) and the
+needed Gm follows the nodes' capacitance (MIM -14% / +15%, about three quarters of each node), so
+the passives alone move the needed Gm about 1.8:1, and where the transistors run the other way
+(ss and cold with the passives low needs the least Gm, ff and hot with them high the most) they
+add to it. The offset ioff is CTAT, so the needed code moves less with temperature than the PTAT
+core alone would (44% from -40 to 85 C against the filter's 30%).
 
 | term | what moves the needed Gm | where it is measured |
 |---|---|---|
-| process and temperature | the held code at the three corners: 19 (tt), 39 (ss_cold), 6 (ff_hot) | main, extracted core (this issue's runs, docs/records.md) |
+| process and temperature | the held code at the three corners | main, extracted core (the README's results table, the same CI run) |
+| the passives against the transistors | held codes 4 (ss_rc_low) and 52 (ff_rc_high) | make record-crossings-main (docs/records.md) |
 | supply and the rest of the allowed range | held codes at {ss, ff} x {1.62, 1.98 V} x {-40, 85 C} | make record-wr6 (docs/records.md) |
 | bias mismatch (3 sigma) | the code's spread over mismatch seeds at tt, ss_cold, ff_hot | make record-dr5, make record-mismatch (docs/records.md) |
 | spare | 4 LSB at each end: every needed code in 4..59 | all of the above |
 
-The span covers the corners (codes 6 to 39, 2.0% of Gm a code at the low end); the low end is
-where the spare is short once mismatch is added (docs/records.md gives the figures; the open
-part is on signoff/pending).
+Quantization: one LSB is 1/(N0eff + code) of the current, N0eff = N0 + ioff/Iu = 29.9 at tt
+(idac bench). In fc it is 2.4% at code 4 at ss_rc_low and 1.8% at code 19 at tt (fixed-code runs
+of the top level, docs/failures.md), so half an LSB is up to 1.2% of fc at the low end, over WR-3's
+1% (signoff/pending, range_lsb): a 6-bit binary DAC that spans the passives' 1.8:1 and the
+transistors' share cannot hold 2% an LSB. The top: at ff and 85 C the otas' Gm stops rising with
+the current (the DTMOS pairs' source-drain headroom, 0.10 to 0.17 V there), between codes 48 and 63 at ff_hot,
+whose search ends far below (no trial there goes above code 32), and beyond code 63 at ff_rc_high; the model's DAC law is fitted under that
+peak (meas/model_bench.py).
 
 ## Cells (xschem, one a file, with a symbol each)
 
 | cell | ports (in this order) | function and sizes (the reasons are beside the devices in each schematic) |
 |---|---|---|
 | ota | ina_p ina_n inb_p inb_n out_p out_n cmc bias en vdda vssa | The specification's symmetrical current-mirror OTA: i(out) = Gm*((ina_p-ina_n)+(inb_p-inb_n)). Two DTMOS pairs (pfet_01v8_lvt W=22 L=0.55 nf=4, each device's well on its gate, weak inversion), each on 2 tail units; the pairs' drain currents summed in diode-connected nfet_01v8_lvt loads (2 x W=0.5 L=0.5 a side on two res_high_po strips of degeneration) and mirrored 1:1 to the outputs through W=3 L=1.5 cascodes whose gates sit on the tails' nodes; PMOS output sources of 2 1/3 tail units with a W=16 L=0.5 cascode in its own well; NMOS sinks under the output cascodes, driven by the cmfb at `cmc`, take the surplus (1/3 unit). en-gated followers lift the output-source nodes at en. Bench figures (ota bench): Gm a pair, mirror pole fp >= 50 MHz, A0 >= 60 dB, VSG and source-well current when hot. |
-| cmfb | out_p out_n vcm cmc bias en vdda vssa | Integrating common-mode feedback: two pfet_01v8_lvt W=2 L=4 sense pairs (out vs vcm) on half a tail unit each, an nfet_01v8 W=3 L=3 mirror, and RZ (14 res_high_po strips) + CZ/CK (MIM) on `cmc`, which drives the ota's sinks; CK starts CZ's charge from en's edge. Output common mode within 20 mV of vcm on the ota bench (8 seeds), but lost in 3 of 30 seeds in the core, where the ota's output-source surplus runs out (docs/failures.md); loop phase margin >= 45 deg (stab bench). |
+| cmfb | out_p out_n vcm cmc bias en vdda vssa | Integrating common-mode feedback: two pfet_01v8_lvt W=2 L=4 sense pairs (out vs vcm) on half a tail unit each, an nfet_01v8 W=3 L=3 mirror, and RZ (16 res_high_po strips) + CZ/CK (MIM) on `cmc`, which drives the ota's sinks; CK starts CZ's charge from en's edge. Output common mode within 20 mV of vcm on the ota bench (8 seeds), but lost in 3 of 30 seeds in the core, where the ota's output-source surplus runs out (docs/failures.md); loop phase margin >= 45 deg (stab bench). |
 | bias | en boost iref cg ioff vdda vssa | Subthreshold PTAT beta-multiplier (K = 8, R = 8 x 40 um res_high_po) with cascodes for supply rejection; iref = 2 Ic into the idac's master; a CTAT offset ioff = VGS/R2 sunk from the DAC's output node; a boost pull-up of the idac's common gate while boost; a static start-up hold (thick-oxide Mspu stack) so that an .op finds the running state. Generated by xschem/bias_idac.py. |
-| idac | b5 b4 b3 b2 b1 b0 iref cg ibias en boost vdda vssa | 6-bit binary NMOS DAC in strong inversion: sinks Iu*(44 + code) from `ibias`; unit = two thick-oxide nfet_g5v0d10v5 W=0.42 L=20 in series, bit k = 2^k units, each steered to ibias or vdda; master 13 units; common gate 120 units, about 4.2 pF (limit 5 pF); gm/Id of a unit <= 10 /V at every corner (idac bench). While boost, the master is buffered (a follower drives cg). Generated by xschem/bias_idac.py. |
+| idac | b5 b4 b3 b2 b1 b0 iref cg ibias en boost vdda vssa | 6-bit binary NMOS DAC in strong inversion: sinks Iu*(24 + code) from `ibias`; unit = two thick-oxide nfet_g5v0d10v5 W=0.42 L=20 in series, bit k = 2^k units, each steered to ibias or vdda; master 13 units; common gate 120 units, about 4.2 pF (limit 5 pF); gm/Id of a unit <= 10 /V at every corner (idac bench). While boost, the master is buffered (a follower drives cg). Generated by xschem/bias_idac.py. |
 | ladder | vref en pol vs_p vs_n vth_p vth_n vdda vssa | res_high_po string from vref to vssa (off when en = 0): vth_p/vth_n = 0.6 V +- Vth/2 and vs_p/vs_n = 0.6 V +- Vs/2 for vref = 1.2 V, with r = Vth/Vs = 121/7 = 17.29 from unit counts (r carries the replica's fine trim). pol = 1 swaps both pairs. |
 | comparator | clk az en inp inn vcm outp outn vdda vssa | Auto-zeroed two-stage preamplifier (pfet_01v8_lvt followers, nfet_01v8_lvt pairs with res_high_po loads, output offset stored on MIM), StrongARM and NAND latch. az (the logic's rep_pre) auto-zeroes during the precharge; the plates see 1.6 fF a side (0.16% of C_R) and no kickback. outp = 1 when inp > inn on clk's rising edge. Residual offset sigma <= 1 mV over 8 seeds, driven from the replica (comparator bench). Generated by xschem/comparator.py. |
 | tgate | a b ctl ctlb vdda vssa | CMOS transmission gate: a-b conducts when ctl = 1 (ctlb = 0). |

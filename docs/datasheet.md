@@ -41,7 +41,8 @@ Operating range: vdda = vccd from 1.62 to 1.98 V, -40 to 85 C. Corners of the si
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V,
 85 C, resistors and capacitors low). The filter is designed and signed off for the tt, ss and ff
 transistor corners. The skewed corner fs is outside its range: there the DTMOS pairs lose their
-drain headroom, and the search ends at code 63 with range_err.
+drain headroom, and the search ended at code 63 with range_err (main at fs, on the DAC before its
+span changed; not run since).
 
 ## Modes and timing
 
@@ -114,10 +115,10 @@ extraction's wiring on its inner nodes, and its pins driven as in the filter.
 Once locked, the held code follows the bias resistor's temperature coefficient. A code held from
 one end of the temperature range to the other keeps fc within 4.7% (ff at 1.98 V: 0.953 MHz at 85 C
 after a lock at -40 C, 1.045 MHz at -40 C after a lock at 85 C; tt: 0.977 and 1.012 MHz; records,
-"The held code's drift over temperature", extracted core). Inside the 5% of the row fc from end to
+"The held code's drift over temperature", extracted core, on the DAC before its span changed). Inside the 5% of the row fc from end to
 end, but not inside 2%: raise cal after a temperature change of more than about half the range (60
-C) where 2% matters. The code also moves with the supply (ss, -40 C: code 39 at 1.62 V, 37 at 1.98
-V; records, WR-6), about 2% of Gm: a change of supply of more than half its range calls for cal as
+C) where 2% matters. The code also moves with the supply (ss, -40 C: code 34 at 1.62 V, 32 at 1.98
+V; records, WR-6), about 3% of Gm: a change of supply of more than half its range calls for cal as
 well (an estimate from those codes, not a run with a held code).
 
 ## Power-down
@@ -168,7 +169,7 @@ THD against the input amplitude at 100 kHz (the model, `make record-model-thd`):
 
 ![thd](thd.png)
 
-The filter core as drawn (OTA1, OTA2, both CMFBs and the MIM array; 199 x 143 um):
+The filter core as drawn (OTA1, OTA2, both CMFBs and the MIM array; 211 x 142 um):
 
 ![layout](iselp_core_layout.png)
 

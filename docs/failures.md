@@ -53,6 +53,30 @@ Second build (the corners issue: a strong-inversion binary DAC, WR-3/WR-4/WR-5; 
 - **idac: the reference rose 44% from -40 to 85 C while the filter needs 30%**, which widened the range
   that the DAC must cover. Fix: a CTAT offset current VGS/R2 (0.25 uA at tt) beside the DAC; a first
   sizing of 1 uA over-corrected (ff at -40 C needed code -11).
+- **idac: the search ran out of range where the passives run against the transistors** (main,
+  extracted core, logic in d_cosim, `make record-crossings-main`). At ss, 1.62 V, -40 C with the
+  resistors and capacitors low it held code 0 with range_err (fc 1.061 MHz); at ff, 1.98 V, 85 C with
+  them high, code 63 with range_err (fc 0.953 MHz). Cause: the DAC's span (N0 = 44, a master of 13
+  units: I(63)/I(0) = 2.20 at tt) was sized at the sign-off corners, where the transistors' spread
+  partly cancels the passives'; the passives alone move the needed Gm about 1.8:1 (res_high_po sets
+  Iu, the MIM the need), and at these crossings the transistors add to it. The replica bench's
+  fixed-code lock (+5.2% at ss_rc_low) had been taken as the calibration's error there; main shows
+  otherwise. Fixed-code runs of the top level (exploratory, /tmp decks: the logic's held-state model,
+  extracted core, codes 0 to 63) put the need at about codes -4 and 72 on that DAC, and showed the
+  otas' Gm stop rising near the top at ff, 85 C (the DTMOS pairs' source-drain falls to 0.10 V at
+  2.3 times the mid-code current, ota bench at ff_rc_high: Gm 9.3 uS at most). Fix: N0 = 24 and a
+  master of 9 units (Iu 30 -> 43 nA at tt; span 3.11 / 2.92 / 3.22 at tt / ss_cold / ff_hot, idac
+  bench): codes 4 and 52 at the two crossings, range_err 0, fc 1.002 and 0.962 MHz (make
+  record-crossings-main), code 19 at tt (make sim-main). Its cost, an LSB of up to 2.4% of fc at the
+  low end, is on signoff/pending (range_lsb). Two rows moved with the span and were mended: the core's
+  v1 cmfb loop at code 0, ff_hot, fell to 44.3 deg with the lower bottom current (stab bench), so RZ
+  went from fourteen to sixteen strips (48.3 deg; eighteen gave 46.0 deg, the replica's hold at code
+  63 falling); and the model bench stopped at ff_hot, where Gm at code 63 (10.08 uS) no longer
+  exceeds code 48's (10.11 uS): the model's DAC law is fitted over the codes below that peak
+  (meas.model_fit.rising), model_match 1.28% at ff_hot. Looked at and left out: the otas' mirror
+  loads twice as wide, or their degeneration halved (exploratory, the extracted netlist edited, not
+  drawn), raise that Gm ceiling (11.0 and 11.7 uS at 3 uA, ota bench at ff_rc_high) but move core_q
+  out of 0.700..0.714 at ss_cold and ff_hot (0.6996 / 0.7153 and 0.6962 / 0.7117, core bench).
 
 ## ota, cmfb, iselp_core
 

@@ -11,12 +11,16 @@ bench that holds iselp_core), "schematic" the cells' netlists. Misses are kept h
 signoff/pending. Only the last section's figures come from the model (model/iselp_model.sv);
 every other figure is from the transistors.
 
-The replica changed after most of these runs: its copies of vout's fixed loads now lie across the
-plates and its outputs are shorted through a node with a MIM unit, for the margin of its cmfb loop
-(docs/failures.md). The crossings, the mismatch runs at ff_hot and main at ff, 1.98 V, -40 C were
-run again on it, and the figures marked CI come from the CI run in the README; every other figure
-comes from the design before (commit 1a5eebb), on which main held codes 19 and 6 at tt and ff_hot
-where it now holds 18 and 5.
+Two changes came after most of these runs. First the replica: its copies of vout's fixed loads
+now lie across the plates and its outputs are shorted through a node with a MIM unit, for the
+margin of its cmfb loop (docs/failures.md). Then the DAC's span and the cmfb's zero: N0 = 24 with a
+master of 9 units in place of 44 and 13, and RZ of sixteen strips in place of fourteen, so that the
+search stays inside the DAC's range where the passives run against the transistors
+(docs/failures.md). The crossings (both targets), the mismatch runs at ss_cold and ff_hot and
+WR-6 were run on the design as it is now, and the figures marked CI come from the CI run in the
+README; every other figure comes from a design before: the WR-1 trace and the settle, drift and
+DR-5 runs from commit 1a5eebb (main held codes 19 and 6 at tt and ff_hot), the fc_mismatch attempts
+from the designs that each names, and the model's records from the DAC before its span changed.
 
 ## Calibration at the three corners, traced (WR-1)
 
@@ -47,22 +51,36 @@ extracted core; the replica bench's core at the same code extracted.
 | ota_a0 (dB) | >= 60 | 64.5 | **58.7** | 60.9 | 64.4 |
 | ota_vsg_hot at 85 C (V) | <= 0.40 | 0.240 | 0.102 | 0.103 | 0.240 |
 | ota_junction_hot at 85 C (% of Id) | <= 1 | 0.026 | 0.001 | 0.001 | 0.025 |
-| cmfb_stability (deg) | >= 45 | 51.7 | 49.5 | 55.4 | 47.2 |
-| bias_startup (us) | <= 5 | 4.70 | 2.01 | 2.15 | 3.21 |
-| idac_gmid (1/V) | <= 10 | 9.57 | 5.98 | 6.85 | 8.32 |
-| idac_gate (pF) | <= 5 | 4.19 | 4.09 | 4.08 | 4.18 |
-| idac_dnl (LSB) | +-0.5 | 0.021 | 0.009 | 0.007 | 0.020 |
+| cmfb_stability (deg) | >= 45 | 50.6 | 48.4 | 51.4 | 46.3 |
+| bias_startup (us) | <= 5 | 4.78 | 2.00 | 2.17 | 3.39 |
+| idac_gmid (1/V) | <= 10 | 8.04 | 5.02 | 5.77 | 6.97 |
+| idac_gate (pF) | <= 5 | 3.39 | 3.32 | 3.31 | 3.40 |
+| idac_dnl (LSB) | +-0.5 | 0.017 | 0.006 | 0.003 | 0.021 |
 | ladder_ratio | 17.19..17.39 | 17.286 | 17.286 | 17.286 | 17.286 |
 | replica_precharge (%) | +-0.1 | 0.0025 | -0.0094 | 0.0008 | 0.0025 |
-| replica_lock (MHz) | 0.99..1.01 | 1.0060 | 1.0011 | **0.957** | **1.052** |
+| replica_lock (MHz) | 0.99..1.01 | 1.0061 | 1.0013 | **0.957** | **1.052** |
 | core_q | 0.700..0.714 | 0.7001 | 0.7138 | **0.6940** | **0.7201** |
 
 Misses (on signoff/pending): where the capacitors' corner runs against the transistors', the
 MIM moves and the extracted wiring (a quarter of C2's total) does not, so Q leaves its 1% and
 the replica's lock moves by -4.3% / +5.2% against the core (C_R is MIM with estimated copies of
-the wiring, the core's wiring is extracted). main was not run at these two crossings; the replica
-bench's lock error is the calibration's error there to first order. ota_a0 is 58.7 dB at ff,
-1.62 V, 85 C: the cascodes' headroom at the low supply.
+the wiring, the core's wiring is extracted). ota_a0 is 58.7 dB at ff, 1.62 V, 85 C: the cascodes'
+headroom at the low supply.
+
+`make record-crossings-main`: main, a cold start with the logic in d_cosim and then the response
+at the held code, at the two crossings where the passives run against the transistors (extracted
+core), with the row rec_crossing_code (records/records.toml) beside the sign-off's fc and range.
+
+| corner | code, spare LSB | range_err | fc (MHz) | f0 (MHz), Q | plates at the six decisions (mV), answer |
+|---|---|---|---|---|---|
+| ss_rc_low | 4, 4 | 0 | 1.0020 | 0.989, 0.716 | -196.3 (0), -83.1 (0), -24.4 (0), +5.6 (1), -9.4 (0), -1.9 (0) |
+| ff_rc_high | 52, 11 | 0 | 0.9618 | 0.980, 0.695 | +47.9 (1), +7.7 (1), -4.7 (0), +0.8 (1, within 1 mV), -2.1 (0), -0.7 (0, within 1 mV) |
+
+The DAC before its span changed (N0 = 44, a master of 13 units) held code 0 at ss_rc_low and 63
+at ff_rc_high, each with range_err (fc 1.061 and 0.953 MHz; docs/failures.md). The calibration's
+error there is +0.2% at ss_rc_low and -3.8% at ff_rc_high; the replica bench's +5.2% at ss_rc_low
+is its fixed bias's, far from that lock, and not the calibration's. fc_2pct, the stretch row, is
+missed at ff_rc_high.
 
 ## Mismatch at typical, broken down (DR-5, WR-7)
 
@@ -93,12 +111,14 @@ in the replica and the filter, and it drags the mean down (0.937 MHz against 1.0
 
 | corner | held codes | fc (MHz) | Q | search |
 |---|---|---|---|---|
-| ss_cold | 33 to 55 | 0.295 to 1.039; 7 of 8 outside 0.95..1.05 | 0.413 to 0.771 | no wrong decision; smallest right margin 1.04 mV |
-| ff_hot | 3 to 15 | 0.481 to 1.046; 7 of 8 outside 0.95..1.05 | 0.513 to 0.776 | no wrong decision; smallest right margin 1.02 mV |
+| ss_cold | 25 to 39 | 0.624 to 1.055; 7 of 8 outside 0.95..1.05 | 0.587 to 0.760 | no wrong decision; smallest right margin 1.14 mV |
+| ff_hot | 6 to 13 | 0.681 to 1.044; 6 of 8 outside 0.95..1.05 | 0.615 to 0.763 | no wrong decision; smallest right margin 1.18 mV |
 
-Seed 5 at ss_cold is the worst: its search was right, but OTA2 works 90 mV off centre
-(docs/failures.md). The range holds (range_err = 0 in every seed), but at ff_hot seed 8 holds code 3,
-inside WR-3's 4 spare LSB.
+The range holds with WR-3's 4 spare LSB in every seed (range_err = 0; codes 6 to 39). Seed 8 is the
+worst at both corners (0.624 and 0.681 MHz, Q 0.587 and 0.615): its search was right, and the spread
+is the otas' (section fc_mismatch). On the DAC before its span changed the same target gave codes 33
+to 55 and 3 to 15, fc 0.295 to 1.039 and 0.481 to 1.046 MHz, 7 and 7 of 8 outside; the DAC's unit
+count changed, so a seed's draw is not the same device's draw as before.
 
 ## The search with its settle window doubled (DR-7)
 
@@ -132,19 +152,18 @@ half the range calls for cal (README, Calibration and modes).
 
 ## The allowed range's corners (WR-6)
 
-`make record-wr6`: main at {ss, ff} x {1.62, 1.98 V} x {-40, 85 C} (extracted core; the target's
-loop was run as its four signoff sim calls side by side).
+`make record-wr6`: main at {ss, ff} x {1.62, 1.98 V} x {-40, 85 C} (extracted core).
 
 | process, supply | -40 C: code, fc (MHz) | 85 C: code, fc (MHz) |
 |---|---|---|
-| ss, 1.62 V | 39, 0.991 | 39, 0.987 |
-| ss, 1.98 V | 37, 0.995 | 38, 0.985 |
-| ff, 1.62 V | 5, 1.011 | 6, 0.989 |
-| ff, 1.98 V | **3**, 0.999 | 6, 0.996 |
+| ss, 1.62 V | 34, 0.998 | 33, 0.980 |
+| ss, 1.98 V | 32, 0.994 | 32, 0.975 |
+| ff, 1.62 V | 9, 0.991 | 10, 0.977 |
+| ff, 1.98 V | 8, 0.987 | 10, 0.983 |
 
-Every run ends with range_err = 0 and fc within 1.6% of 1 MHz. ff at 1.98 V and -40 C holds code
-3, one short of WR-3's 4 spare LSB before any mismatch: the range is short at its low end
-(signoff/pending, range_spare).
+Every run ends with range_err = 0, codes 8 to 34 (WR-3's 4 spare LSB held), and fc within 2.6% of
+1 MHz. On the DAC before its span changed, ff at 1.98 V and -40 C held code 3, and fc was within
+1.6%.
 
 ## fc_mismatch: three recorded attempts (unmet)
 
@@ -286,7 +305,7 @@ comes from the model's small-signal equations.
 The replica's Gm against the filter's dominates. Calibration trims the replica, and the filter
 follows it only as well as the two otas match. A 5% sigma there alone leaves a third of parts
 outside 5%, so with these terms the model misses fc_mismatch as the transistors do. At ff_hot, 16
-of 500 draws run out of range at code 0 (range_err; signoff/pending, range_spare).
+of 500 draws ran out of range at code 0 (range_err), on the DAC before its span changed.
 
 The replica's offset alone, with no other mismatch: -20 mV gives +8.4 / +8.9 / +7.2% and +20 mV
 gives +1.2 / +2.7 / 0.0% at tt / ss_cold / ff_hot. The chop cancels the offset only in part: the

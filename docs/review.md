@@ -50,3 +50,4 @@ extraction, the blocks' own benches on the schematic.
 |---|---|---|---|
 | replica cmfb loop 44 deg while integrating (ff_hot, code 4) | 45 deg in every search state | stab bench: codes 0 and 63; ramp start, end, hold | fixed: worst loop 49.4 deg (ff_hot), the replica's 51.7 deg (ss_cold) (CI) |
 | logic outputs unknown after rst_n with en low from power-up (Icarus) | a reset clears every output whatever en is | tests/logic/tb_reset_off.sv, in logic_reset | fixed: clears set in always_comb; 0 unknown outputs (80 on the old RTL, meas.rtl by hand) |
+| DAC range where passives run against transistors (main: codes 0, 63, range_err) | search inside the range, fc within 5% | make record-crossings-main; rows fc, range, rec_crossing_code | fixed: codes 4, 52; fc 1.002, 0.962 MHz; LSB up to 2.4% of fc |
