@@ -6,7 +6,7 @@ S {}
 E {}
 T {cmfb: integrating common-mode feedback. Two differential pairs (out_p vs vcm, out_n vs vcm); the out-side currents feed the NMOS diode dmp, mirrored 1:1 onto cmc, where the vcm-side currents arrive: cmc integrates their difference on RZ + CZ and drives the ota's common-mode sinks (MX, gate cmc)} -400 -900 0 0 0.4 0.4 {}
 T {Loop sign: output CM up -> vcm-side current up and out-side current down -> cmc up -> the ota's sinks take more -> CM down. The integrator leaves no static error from the ota's current mismatch (the first cut's proportional loop left 29-143 mV over 8 seeds): what remains is the sense pairs' offset and the mirror's, /g_s (~5 uS): cm_err_mv <= 19.7 mV over 8 seeds at +-150 mV a side, <= 11.0 mV at rest (ota bench, tt, schematic).} -400 -860 0 0 0.25 0.25 {}
-T {Zero: RZ (sixteen res_high_po strips W=0.35 L=9 in series, ~150 kohm, as drawn) in series with CZ + CK (cap_mim_m3_1, ~1.65 pF) puts the loop's zero near 0.75 MHz, among the lowest unity gains (0.5 MHz: the replica at the ramp's start, code 0, ss_cold) and below the rest (up to 8 MHz: the replica's hold at code 63); worst phase margin 49.4 deg (stab bench, schematic with the drawn core's wiring lumped: the core's v1 loop at code 0, ff_hot; ten strips left that loop at 44.4 deg at ff_hot at the mid code). RZ larger moves the cmc pole (RZ x the node's ~20 fF plus ~55 fF of wiring in the core) into the loop; CZ smaller moves the zero up.} -400 -830 0 0 0.25 0.25 {}
+T {Zero: RZ (sixteen res_high_po strips W=0.35 L=9 in series, ~150 kohm, as drawn) in series with CZ + CK (cap_mim_m3_1, ~1.65 pF) puts the loop's zero near 0.64 MHz, among the lowest unity gains (0.5 MHz: the replica at the ramp's start, code 0, ss_cold) and below the rest (up to 8 MHz: the replica's hold at code 63); worst phase margin 48.3 deg (stab bench, schematic with the drawn core's wiring lumped: the core's v1 loop at code 0, ff_hot, where the DAC's span of 3.1:1 leaves its lowest current; fourteen strips left that loop at 44.3 deg, eighteen the replica's hold at code 63 at 46.0 deg, ten 44.4 deg at the mid code). RZ larger moves the cmc pole (RZ x the node's ~20 fF plus ~55 fF of wiring in the core) into the loop; CZ smaller moves the zero up.} -400 -830 0 0 0.25 0.25 {}
 T {Sense pairs pfet_01v8_lvt W=2 L=4 (8 um2: offset sigma ~3.9 mV a device; gm/Id ~13, so +-150 mV a side stays inside the pairs' range), well on the pair's common source (no junction on the ota's outputs). 0.74 uA at the mid code: each tail is two tail units in series (0.37 uA).} -400 -800 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=out_p}
 C {ipin.sym} -400 -570 0 0 {name=p2 lab=out_n}

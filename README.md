@@ -105,10 +105,11 @@ The project's own rows, the tests that the design reviews name (docs/review.md):
 | logic_en_pulse (SR-2) | 0 | 0 | | | logic | met (RTL in Icarus, no corner) |
 
 Beyond the three corners and the eight samples, the recorded runs (docs/records.md) show where the
-design falls short: under mismatch the otas' mirrors and sinks give fc from 0.3 to 1.05 MHz at
+design falls short: under mismatch the otas' mirrors and sinks give fc from 0.62 to 1.06 MHz at
 ss_cold and ff_hot and a lost common mode in 3 of 30 cores; at the crossings where the
-capacitors' corner runs against the transistors', core_q and replica_lock leave their 1%; A0 is
-58.7 dB at ff, 1.62 V, 85 C; and the DAC's range has less than 4 spare LSB at ff, 1.98 V, -40 C.
+capacitors' corner runs against the transistors', core_q and replica_lock leave their 1% (there
+the whole circuit locks inside the DAC's range at 1.002 and 0.962 MHz); A0 is 58.7 dB at ff,
+1.62 V, 85 C; and one LSB of the DAC is up to 2.4% of fc at the low end of its range.
 The replica is not drawn yet: its locked limits are copied, but no configuration includes them.
 Each is on signoff/pending.
 
