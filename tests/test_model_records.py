@@ -2,6 +2,7 @@
 themselves are `make record-model-...`, not run here."""
 
 import math
+import re
 import tempfile
 import unittest
 from pathlib import Path
@@ -36,13 +37,14 @@ class Params(unittest.TestCase):
         for corner in mr.CORNERS:
             p = mr.read_params(mr.CASES / f"iselp_{corner}.params")
             self.assertEqual(set(p), set(mr.NAMES))
-        self.assertAlmostEqual(mr.read_params(TT)["vl"], 0.0970600078)
+        self.assertAlmostEqual(mr.read_params(TT)["vl"], 0.0978348523)
 
     def test_missing_or_garbled(self):
         good = TT.read_text()
+        a0 = re.search(r"^a0 = .*$", good, re.M).group(0)
         cases = {"missing": None, "garbled": good + "vl 0.1\n", "unknown": good + "vl2 = 0.1\n",
                  "twice": good + "vl = 0.1\n", "short": good.replace("fp = ", "# fp = "),
-                 "nan": good.replace("a0 = 1923.92649", "a0 = nan"), "word": good.replace("a0 = 1923.92649", "a0 = big")}
+                 "nan": good.replace(a0, "a0 = nan"), "word": good.replace(a0, "a0 = big")}
         with tempfile.TemporaryDirectory() as tmp:
             for name, text in cases.items():
                 path = Path(tmp, f"{name}.params")
@@ -94,9 +96,9 @@ class Lowpass(unittest.TestCase):
         self.assertAlmostEqual(got["f0_hz"] / 1e6, math.sqrt(2), delta=1e-3)
 
     def test_against_the_model_bench(self):
-        # the model bench's simulated sweep at tt, code 20 (the run that wrote iselp_tt.params):
-        # fc_model_mhz = 0.989195
-        self.assertAlmostEqual(mr.lowpass(mr.read_params(TT), 20)["fc_hz"] / 1e6, 0.989195, delta=0.002)
+        # the model bench's simulated sweep at tt, code 20 (the run that wrote iselp_tt.params, in
+        # the CI run of commit 81b5d4c): fc_model_mhz = 0.983484
+        self.assertAlmostEqual(mr.lowpass(mr.read_params(TT), 20)["fc_hz"] / 1e6, 0.983484, delta=0.002)
 
     def test_code_outside(self):
         for code in (-1, 64):

@@ -1,11 +1,13 @@
 """meas.rtl: the logic's sign-off bench around the real-number model and the reset tests.
 
 Known answers of the two figures from mocked runs, missing or garbled RESULT lines and a bench
-that cannot compile or find its tool or file (each must exit 1 with no figure), and one real run
-(Icarus, about 20 s on two cores) that must print failures = 0 and x_outputs = 0.
+that cannot compile or find its tool or file (each must exit 1 with no figure), the bench's tie
+band (a copy of the bench that expects a neighbour of the lock condition's code must fail), and
+one real run (Icarus, about 20 s on two cores) that must print failures = 0 and x_outputs = 0.
 """
 import io
 import subprocess
+import tempfile
 import unittest
 from contextlib import redirect_stderr, redirect_stdout
 from pathlib import Path
@@ -168,6 +170,47 @@ class CannotRun(unittest.TestCase):
         runs["reset_ip"] = (kind, name, folder, (Path("/nonexistent/iselp_model.sv"), logic.RTL), args, params)
         with mock.patch.object(rtl, "RUNS", runs):
             self.check_fails()
+
+
+class TieBand(unittest.TestCase):
+    """The bench accepts a neighbour of the lock condition's code only inside its tie band (0.02 of
+    a code's step at the typical corner): a cold start expected one code above or below fails, and
+    a tau_bias that widens the band past 0.1 of a code stops the bench (no RESULT line)."""
+
+    def run_copy(self, old="", new="", params_text=None):
+        """The cold start of a copy of the bench with OLD replaced by NEW, on the typical set or
+        on PARAMS_TEXT; its log."""
+        text = (rtl.BENCHES / "iselp_rtl_tb.sv").read_text()
+        if old:
+            self.assertEqual(text.count(old), 1)
+        with tempfile.TemporaryDirectory() as tmp:
+            (Path(tmp) / "iselp_rtl_tb.sv").write_text(text.replace(old, new) if old else text)
+            params = rtl.TT
+            if params_text is not None:
+                params = Path(tmp) / "set.params"
+                params.write_text(params_text)
+            return logic.run_bench("iselp_rtl_tb", (rtl.MODEL, rtl.RTL), tmp,
+                                   ("+cases=cold", f"+model_params={params}"))
+
+    def test_neighbour_fails(self):
+        for want in ("c0 + 1", "c0 - 1"):
+            with self.subTest(want=want):
+                log = self.run_copy('cold_start(c0, "cold");', f'cold_start({want}, "cold");')
+                self.assertIn("the lock condition gives", log)
+                self.assertGreater(logic.parse_result(log)[0], 0)
+
+    def test_clean_copy_passes(self):
+        self.assertEqual(logic.parse_result(self.run_copy()), (0, 0))
+
+    def test_slow_bias_stops(self):
+        lines = rtl.TT.read_text().splitlines()
+        self.assertEqual(sum(line.startswith("tau_bias =") for line in lines), 1)
+        text = "\n".join("tau_bias = 1e-06" if line.startswith("tau_bias =") else line
+                         for line in lines) + "\n"
+        log = self.run_copy(params_text=text)
+        self.assertIn("tie band", log)
+        with self.assertRaises(MeasureError):
+            logic.parse_result(log)
 
 
 class RealRun(unittest.TestCase):

@@ -14,9 +14,11 @@
 // condition's code at an offset vos_cmp is the largest code whose ramp has not reached zero
 // at the comparator's clock (ramp + vos_cmp > 0: cmp = 1, keep the bit), or 0 when even code
 // 0's has. The ramps must fall with the code. The reference follows the model's replica as the
-// model changes; it steps the code by 1, the search by up to 32, whose bias residue at the
-// comparator's clock (exp(-2.5 us / tau_bias), 2.4e-4 of the step at tau_bias = 0.3 us) stays
-// below 0.01 of a code.
+// model changes; it steps the code by 1, the search by up to 32 from either side, each leaving a
+// bias residue of exp(-2.5 us / tau_bias) of its step when the integration starts. So the held
+// code may also be the lock condition's neighbour where the ramp between them lies within
+// TIE = 33 * exp(-2.5 us / tau_bias) of a code's step from -vos_cmp (0.02 at tau_bias = 0.34 us):
+// the reference cannot tell which is right there. The bench stops when TIE exceeds 0.1.
 //
 // Every run starts with rst_n low while en and cal are unknown: code, locked and range_err must
 // read 0. The reference runs while the IP is held in reset. +cases=all (the default) then runs:
@@ -61,6 +63,7 @@ module iselp_rtl_tb;
   localparam int WATCHDOG_CLKS = 30000;  // 1.9 ms; the full run takes about 13000 clocks
   // the logic's windows in clocks (its defaults; checked against it at the start)
   localparam int BOOST = 32, CM = 32, SETTLE = 32, PRE = 8, NINT = 16;
+  localparam real TIE_MAX = 0.1;         // of a code's step: the reference no longer predicts
 
   // ---- supplies, input and the IP
   real vcm = 0.6, vref = 1.2, vdda = 1.8, vssa = 0.0, vccd = 1.8;
@@ -82,13 +85,13 @@ module iselp_rtl_tb;
     if (!(cond)) begin errors++; $display("ERROR %.1f ns: %s", $realtime, msg); end
 
   // ---- the file's figures that the bench uses itself (the model reads the whole file)
-  real P_GMB, P_A0, P_VOS_CMP;
+  real P_GMB, P_A0, P_VOS_CMP, P_TAU_BIAS;
 
   task automatic load_params(input string path);
     string line, key, eq;
     real v;
     int fd, n;
-    bit [2:0] seen = '0;
+    bit [3:0] seen = '0;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "iselp_rtl_tb: cannot open %s", path);
     while ($fgets(line, fd)) begin
@@ -99,6 +102,7 @@ module iselp_rtl_tb;
       if (key == "gmb_ratio")    begin P_GMB = v;     seen[0] = 1; end
       else if (key == "a0")      begin P_A0 = v;      seen[1] = 1; end
       else if (key == "vos_cmp") begin P_VOS_CMP = v; seen[2] = 1; end
+      else if (key == "tau_bias") begin P_TAU_BIAS = v; seen[3] = 1; end
     end
     $fclose(fd);
     if (seen != '1) $fatal(1, "iselp_rtl_tb: %s: parameters missing (mask read %b)", path, seen);
@@ -162,6 +166,24 @@ module iselp_rtl_tb;
   function automatic int lock_code(input real vos_cmp);
     lock_code = 0;
     for (int c = 0; c < 64; c++) if (cmp_at(c, vos_cmp)) lock_code = c;
+  endfunction
+
+  // the reference's tie band, of a code's step (header)
+  function automatic real tie();
+    return 33.0 * $exp(-(SETTLE + PRE) * TCLK * 1e-9 / P_TAU_BIAS);
+  endfunction
+
+  // a held code against the lock condition's code `want` at the model's present offset: equal,
+  // or its neighbour with the ramp between them within the tie band of -vos_cmp
+  function automatic bit lock_ok(input logic [5:0] held, input int want);
+    int hi;
+    real vos, step;
+    if (held === 6'(want)) return 1'b1;
+    if ($isunknown(held) || (held != want + 1 && held + 1 != want)) return 1'b0;
+    hi = (held > want) ? held : want;
+    vos = u_model.u_ana.VOS_CMP;
+    step = ramp[hi - 1] - ramp[hi];
+    return (ramp[hi] + vos) <= tie() * step && (ramp[hi] + vos) >= -tie() * step;
   endfunction
 
   // ---- monitors
@@ -263,11 +285,11 @@ module iselp_rtl_tb;
                                          t_ns / 1000.0, T_COLD_NS / 1000.0))
     `CHECK(n_search == 1 && n_cmp == 6,
            $sformatf("%s: %0d searches and %0d compares, expected one of six", tag, n_search, n_cmp))
-    `CHECK(code === 6'(want), $sformatf("%s: held code %0d, the lock condition gives %0d", tag, code, want))
-    `CHECK(range_err === (want == 0 || want == 63),
-           $sformatf("%s: range_err %b at code %0d", tag, range_err, want))
-    $display("%s: code %0d (lock condition %0d), range_err %b, locked after %.3f us", tag, code, want,
-             range_err, t_ns / 1000.0);
+    `CHECK(lock_ok(code, want), $sformatf("%s: held code %0d, the lock condition gives %0d", tag, code, want))
+    `CHECK(range_err === (code == 0 || code == 63),
+           $sformatf("%s: range_err %b at code %0d", tag, range_err, code))
+    $display("%s: code %0d (lock condition %0d%s), range_err %b, locked after %.3f us", tag, code, want,
+             (code !== 6'(want) && lock_ok(code, want)) ? ", a tie" : "", range_err, t_ns / 1000.0);
   endtask
 
   // en rises 0.37 of a period after a clock edge; a search (cold start) to `want` expected
@@ -318,7 +340,7 @@ module iselp_rtl_tb;
     cal = 1'b0;
     clear_counts();
     clks(32);
-    `CHECK(locked === 1'b1 && n_search == 0 && code === 6'(want),
+    `CHECK(locked === 1'b1 && n_search == 0 && lock_ok(code, want),
            $sformatf("%s: after cal fell: locked %b, %0d searches, code %0d", tag, locked, n_search, code))
   endtask
 
@@ -374,6 +396,9 @@ module iselp_rtl_tb;
         u_model.u_cal.INT_CLKS != NINT)
       $fatal(1, "iselp_rtl_tb: the logic's windows differ from the bench's");
     load_params(path);
+    if (tie() > TIE_MAX)
+      $fatal(1, "iselp_rtl_tb: tau_bias %g s leaves a tie band of %.3f of a code (limit %.1f)",
+             P_TAU_BIAS, tie(), TIE_MAX);
     limit_case = $value$plusargs("limit=%d", limit);
     if (limit_case && limit != 0 && limit != 63) $fatal(1, "iselp_rtl_tb: +limit=0 or +limit=63");
 
@@ -410,6 +435,7 @@ module iselp_rtl_tb;
 
     // cold start
     cold_start(c0, "cold");
+    if (lock_ok(code, c0)) c0 = code;  // a tie's neighbour is the code that the rest must keep
     rerr0 = range_err;
     check_output("cold");
     if (cases == "cold") finish_bench();

@@ -36,12 +36,15 @@ logic's interface); the logic `rtl/iselp_cal.sv`; the core's layout `layout/isel
 
 ## Results
 
-Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 165271c in a
+Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 81b5d4c in a
 folder whose path holds capitals (`signoff run signoff/iselp.toml` and `signoff/iselp_core.toml`,
-35 minutes on 8 cores with the tests, over the 30 minutes that CI aims at: main's twelve runs and
+32 minutes on 8 cores with the tests, over the 30 minutes that CI aims at: main's twelve runs and
 the model's three are most of it). That folder had no ../shared/lock beside it, so signoff's lock
-check printed N/A there; `signoff lock` in the project passes. The commits after 165271c change
-only the docs, the pending list, one comment and the make target of the datasheet's recorded runs. Every bench that holds the filter core (main, noise, wake, thd, core,
+check printed N/A there; `signoff lock` in the project passes. The commits after 81b5d4c change
+only the docs, the pending list, the model's parameter sets in tests/cases/model/ (copied from
+this run's model bench) and the rtl bench's check of the held code, which now accepts the
+neighbour code inside a tie band (docs/failures.md); on them the rtl bench gives 0 failures
+and 0 unknown outputs (`python3 -m meas.rtl`). Every bench that holds the filter core (main, noise, wake, thd, core,
 replica, startup, and stab with the extraction's wiring lumped) simulates the drawn core's
 extraction; signoff's table marks those figures "schematic" because the other blocks are
 simulated from their netlists. The blocks' own benches (ota, idac, ladder, comparator) are on
@@ -57,24 +60,24 @@ the plots.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| fc_tt: cutoff after calibration, typical | 0.95..1.05 MHz | 0.9870 | | | main | met |
-| fc: cutoff after calibration | 0.95..1.05 MHz | 0.9870 | 0.9908 | 0.9813 | main | met |
-| fc_mismatch: 8 samples at tt | 0.95..1.05 MHz | 0.403 to 1.050, 7 of 8 outside | | | main | open: unmet after three attempts (docs/records.md) |
-| fc_2pct (stretch) | 0.98..1.02 MHz | 0.9870 | 0.9908 | 0.9813 | main | met |
-| held code, spare LSB | | 18, 18 | 39, 24 | 5, 5 | main | |
-| f0, Q at the held code | | 0.988 MHz, 0.707 | 1.003 MHz, 0.699 | 0.973 MHz, 0.713 | main | |
+| fc_tt: cutoff after calibration, typical | 0.95..1.05 MHz | 0.9881 | | | main | met |
+| fc: cutoff after calibration | 0.95..1.05 MHz | 0.9881 | 0.9977 | 0.9828 | main | met |
+| fc_mismatch: 8 samples at tt | 0.95..1.05 MHz | 0.652 to 1.036, 6 of 8 outside | | | main | open: unmet after three attempts (docs/records.md) |
+| fc_2pct (stretch) | 0.98..1.02 MHz | 0.9881 | 0.9977 | 0.9828 | main | met |
+| held code, spare LSB | | 19, 19 | 34, 29 | 10, 10 | main | |
+| f0, Q at the held code | | 0.989 MHz, 0.707 | 1.010 MHz, 0.699 | 0.974 MHz, 0.713 | main | |
 | cold_start: en to locked | <= 40 us | 25.5 | 25.5 | 25.5 | main | met |
-| warm_wake: output within 1% | <= 5 us | 1.59 | 2.19 | 2.03 | wake | met |
-| thd: 60 mVpp, 100 kHz | < 1 % | 0.400 | 0.528 | 0.322 | thd | met |
+| warm_wake: output within 1% | <= 5 us | 1.58 | 2.08 | 2.12 | wake | met |
+| thd: 60 mVpp, 100 kHz | < 1 % | 0.399 | 0.524 | 0.321 | thd | met |
 | noise: input-referred, 1 kHz..1 MHz | < 200 uVrms | 137 | | | noise | met (row at tt) |
-| power: enabled and locked | < 36 uW | 32.1 | | | wake | met (row at tt) |
-| pd_current: power-down, vdda | < 100 nA | | | 24.3 | wake | met (row at ff_hot) |
-| cmfb_stability: worst CMFB loop | >= 45 deg | 51.2 | 51.7 | 49.4 | stab | met |
-| bias_startup: en or supply ramp to 1% | <= 5 us | 2.01 | 4.70 | 2.00 | startup | met |
+| power: enabled and locked | < 36 uW | 33.1 | | | wake | met (row at tt) |
+| pd_current: power-down, vdda | < 100 nA | | | 21.4 | wake | met (row at ff_hot) |
+| cmfb_stability: worst CMFB loop | >= 45 deg | 50.6 | 50.6 | 48.3 | stab | met |
+| bias_startup: en or supply ramp to 1% | <= 5 us | 2.00 | 4.78 | 2.00 | startup | met |
 | logic_power: the routed logic locked, clock gated | < 36 uW | 0.41 | | | flow | met |
-| ip_power_uw (goal): power + logic_power | <= 36 uW | 32.5 | | | wake, flow | met |
-| model_match: the model against the core at the same code | <= 3 % | 2.10 | 2.05 | 1.59 | model | met |
-| model_trimmed: the model after its own calibration | <= 5 % | 1.08 | 1.41 | 0.66 | model | met |
+| ip_power_uw (goal): power + logic_power | <= 36 uW | 33.6 | | | wake, flow | met |
+| model_match: the model against the core at the same code | <= 3 % | 2.12 | 2.01 | 1.28 | model | met |
+| model_trimmed: the model after its own calibration | <= 5 % | 1.65 | 0.25 | 0.97 | model | met |
 | logic_bench, logic_reset: the rtl bench's failures, unknown outputs | 0, 0 | 0, 0 | | | rtl | met (around the model, Icarus) |
 | logic_setup, logic_hold: worst of slow and fast, 5% derate | >= 0 ns | 19.11, 0.156 | | | flow | met |
 | logic_route: violations after detailed routing | 0 | 0 | | | flow | met |
@@ -84,23 +87,23 @@ The project's own rows, the tests that the design reviews name (docs/review.md):
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| core_q (DR-2), extracted core | 0.700..0.714 | 0.7072 | 0.7001 | 0.7140 | core | met |
+| core_q (DR-2), extracted core | 0.700..0.714 | 0.7073 | 0.7001 | 0.7140 | core | met |
 | ota_fp (DR-1) | >= 50 MHz | 60.2 | 62.7 | 58.3 | ota | met |
 | ota_pair_match (pair B against A) | +-1 % | 0.0000 | 0.0000 | 0.0000 | ota | met |
 | ota_a0 (DR-11) | >= 60 dB | 65.6 | 64.5 | 61.3 | ota | met |
 | ota_vsg_hot at 85 C (DR-10) | <= 0.40 V | 0.172 | 0.240 | 0.102 | ota | met |
 | ota_junction_hot at 85 C (DR-10) | <= 1 % of Id | 0.005 | 0.026 | 0.001 | ota | met |
 | range (DR-6) | range_err = 0 | 0 | 0 | 0 | main | met |
-| idac_gmid (WR-4) | <= 10 /V | 7.30 | 9.57 | 5.97 | idac | met |
-| idac_gate (DR-7) | <= 5 pF | 4.12 | 4.19 | 4.07 | idac | met |
-| idac_dnl (DR-6) | +-0.5 LSB | 0.009 | 0.021 | 0.005 | idac | met |
+| idac_gmid (WR-4) | <= 10 /V | 6.13 | 8.04 | 5.00 | idac | met |
+| idac_gate (DR-7) | <= 5 pF | 3.34 | 3.39 | 3.30 | idac | met |
+| idac_dnl (DR-6) | +-0.5 LSB | 0.006 | 0.017 | 0.003 | idac | met |
 | ladder_ratio (DR-8) | 17.19..17.39 | 17.286 | 17.286 | 17.286 | ladder | met |
-| cmp_offset (WR-1), sigma of 8 samples in place | <= 1 mV | 0.30 | | | comparator | met |
+| cmp_offset (WR-1), sigma of 8 samples in place | <= 1 mV | 0.27 | | | comparator | met |
 | cmp_in_place (WR-1): wrong decisions on plates >= 1 mV | 0 | 0 | 0 | 0 | main | met |
 | replica_precharge (DR-8) | +-0.1 % | -0.0009 | 0.0025 | 0.0007 | replica | met |
-| replica_lock (DR-1, WR-2) | 0.99..1.01 MHz | 1.0047 | 1.0060 | 1.0014 | replica | met |
+| replica_lock (DR-1, WR-2) | 0.99..1.01 MHz | 1.0048 | 1.0061 | 1.0017 | replica | met |
 | wake_ready (WR-5): en to the bias within 1% with locked high | <= 5 us | 4.91 | 4.91 | 4.91 | wake | met |
-| wake_lock_bias (WR-5): the bias as locked rises | +-1 % | -0.18 | 0.50 | -0.10 | wake | met |
+| wake_lock_bias (WR-5): the bias as locked rises | +-1 % | -0.18 | 0.52 | -0.08 | wake | met |
 | logic_abort (SR-1) | 0 | 0 | | | logic | met (RTL in Icarus, no corner) |
 | logic_en_pulse (SR-2) | 0 | 0 | | | logic | met (RTL in Icarus, no corner) |
 

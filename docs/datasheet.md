@@ -12,7 +12,7 @@ Every figure below names the run that made it and whether it comes from the extr
 drawn filter core's extraction, with the other blocks as schematics), the schematic, or the
 real-number model. The runs are:
 
-- **CI**: `.ci/run` on a clean clone of commit 165271c (`signoff run signoff/iselp.toml`, and
+- **CI**: `.ci/run` on a clean clone of commit 81b5d4c (`signoff run signoff/iselp.toml`, and
   `signoff/iselp_core.toml` for the core alone), the run behind the README's results table; it
   holds every row below, the model's, the rtl bench's and the flow's too.
 - **datasheet runs**: `make record-datasheet` (main and wake at the three corners, extracted
@@ -52,7 +52,7 @@ span changed; not run since).
 | cold start | en rises with no valid code, or cal rises while enabled | boost 2 us, bias and common mode 2 us, six trials of 3.6 us (settle 2 us, precharge 0.5 us, integrate 16 clocks with a chop at 8, compare); code held and marked valid | locked 25.5 us after en at every corner (limit 40 us) |
 | on | locked | filter and bias on; replica, ladder, comparator off; the logic's clock gated | |
 | power-down | en = 0 | analog off, every bias and common-mode node clamped to a rail, locked falls; the held code and its valid flag stay on vccd | |
-| warm wake | en rises with a valid code | boost 2 us, no search; locked 4.9 us after en, once the tails are within 1% | output within 1% of final 1.59 / 2.19 / 2.03 us at tt / ss_cold / ff_hot (limit 5 us); locked with the bias within 1%: 4.91 us (wake) |
+| warm wake | en rises with a valid code | boost 2 us, no search; locked 4.9 us after en, once the tails are within 1% | output within 1% of final 1.58 / 2.08 / 2.12 us at tt / ss_cold / ff_hot (limit 5 us); locked with the bias within 1%: 4.91 us (wake) |
 
 en falling during a search stops it: the held code stays as it was (invalid after a first
 search, which the next en repeats). A trial code is never held. cal is a level; each rise is
@@ -65,38 +65,38 @@ Limits are the specification's (ISELP specification, section Rows); every row is
 
 | row | limit | tt | ss_cold | ff_hot | run, source |
 |---|---|---|---|---|---|
-| fc: cutoff after calibration | 0.95..1.05 MHz | 0.9870 | 0.9908 | 0.9813 | CI, extracted core, logic in d_cosim |
+| fc: cutoff after calibration | 0.95..1.05 MHz | 0.9881 | 0.9977 | 0.9828 | CI, extracted core, logic in d_cosim |
 | fc_2pct (stretch) | 0.98..1.02 MHz | met | met | met | CI |
-| fc_mismatch: 8 mismatch samples at tt | 0.95..1.05 MHz | 0.403 to 1.050, 7 of 8 outside | | | CI, extracted core: **unmet** (see Open items) |
+| fc_mismatch: 8 mismatch samples at tt | 0.95..1.05 MHz | 0.652 to 1.036, 6 of 8 outside | | | CI, extracted core: **unmet** (see Open items) |
 | cold_start | <= 40 us | 25.5 | 25.5 | 25.5 | CI, extracted core |
-| warm_wake: output within 1%, 30 mV DC input | <= 5 us | 1.59 | 2.19 | 2.03 | CI, extracted core |
-| thd: 60 mVpp differential, 100 kHz | < 1 % | 0.400 | 0.528 | 0.322 | CI, extracted core (whole circuit) |
+| warm_wake: output within 1%, 30 mV DC input | <= 5 us | 1.58 | 2.08 | 2.12 | CI, extracted core |
+| thd: 60 mVpp differential, 100 kHz | < 1 % | 0.399 | 0.524 | 0.321 | CI, extracted core (whole circuit) |
 | core_thd: the core alone, bias trimmed to 1 MHz | < 1 % | 0.392 | 0.521 | 0.313 | CI, iselp_core.toml, extracted |
 | noise: input-referred, 1 kHz to 1 MHz | < 200 uVrms | 137 | | | CI, .noise of the locked filter (an estimate: ngspice has no periodic noise) |
-| power: enabled and locked, vdda and vccd | < 36 uW | 32.1 | | | CI, wake bench, transistors |
+| power: enabled and locked, vdda and vccd | < 36 uW | 33.1 | | | CI, wake bench, transistors |
 | logic_power: the logic locked, clock gated | < 36 uW | 0.41 | | | CI, routed netlist at tt_025C_1v80 with a gate-level VCD |
-| ip_power_uw (goal): power + logic_power | <= 36 uW | 32.5 | | | CI |
-| pd_current: vdda in power-down | < 100 nA | | | 24.3 | CI, wake bench |
-| cmfb_stability: worst loop | >= 45 deg | 51.2 | 51.7 | 49.4 | CI, stab bench (Tian probe) |
-| bias_startup: en or supply ramp to 1% | <= 5 us | 2.01 | 4.70 | 2.00 | CI, startup bench |
-| model_match: model against the core at the same code | <= 3 % | 2.10 | 2.05 | 1.59 | CI, model against the extracted core |
-| model_trimmed: the model after its own calibration | <= 5 % | 1.08 | 1.41 | 0.66 | CI, model |
-| untrimmed (printed): the model at code 19 against 1 MHz | | -2.3 % | -21.3 % | +15.1 % | CI, model |
+| ip_power_uw (goal): power + logic_power | <= 36 uW | 33.6 | | | CI |
+| pd_current: vdda in power-down | < 100 nA | | | 21.4 | CI, wake bench |
+| cmfb_stability: worst loop | >= 45 deg | 50.6 | 50.6 | 48.3 | CI, stab bench (Tian probe) |
+| bias_startup: en or supply ramp to 1% | <= 5 us | 2.00 | 4.78 | 2.00 | CI, startup bench |
+| model_match: model against the core at the same code | <= 3 % | 2.12 | 2.01 | 1.28 | CI, model against the extracted core |
+| model_trimmed: the model after its own calibration | <= 5 % | 1.65 | 0.25 | 0.97 | CI, model |
+| untrimmed (printed): the model at code 19 against 1 MHz | | -3.4 % | -22.2 % | +14.0 % | CI, model |
 | logic_bench: failures of the rtl bench around the model | 0 | 0 | | | CI, the RTL around the model |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | CI, Icarus |
 | logic_setup: worst setup slack, slow and fast, 5% derate | >= 0 ns | 19.11 | | | CI, flow (slow: ss_n40C_1v60) |
 | logic_hold: worst hold slack, slow and fast, 5% derate | >= 0 ns | 0.156 | | | CI, flow (fast: ff_n40C_1v95) |
 | logic_route: violations after detailed routing | 0 | 0 | | | CI, flow |
 
-The held codes are 18 / 39 / 5 at tt / ss_cold / ff_hot (CI); f0 and Q at the held code 0.988
-MHz and 0.707, 1.003 MHz and 0.699, 0.973 MHz and 0.713. The logic's leakage is 1.2 nW at
+The held codes are 19 / 34 / 10 at tt / ss_cold / ff_hot (CI); f0 and Q at the held code 0.989
+MHz and 0.707, 1.010 MHz and 0.699, 0.974 MHz and 0.713. The logic's leakage is 1.2 nW at
 typical (CI, flow); the routed logic is 261 cells on 78 x 78 um.
 
 The model (model/iselp_model.sv) takes every parameter from block simulations at the same corner
 (meas/model_bench.py): Gm per DAC code, the node capacitances (the core's MIM units and extracted
 wiring plus the ota's pin capacitances), the ota's excess pole and A0, C_R and the replica's Gm,
-the ladder's ratio and the bias chain's time constants. It locks at codes 20 / 44 / 7 where the
-transistors hold 18 / 39 / 5, and its cutoff is 2.1 / 2.1 / 1.6% below the extracted core's at the
+the ladder's ratio and the bias chain's time constants. It locks at codes 20 / 36 / 11 where the
+transistors hold 19 / 34 / 10, and its cutoff is 2.1 / 2.0 / 1.3% below the extracted core's at the
 same code (its Q 1.3 to 1.4% lower). The cause, found after the CI run and not yet mended: the ota
 as drawn has more excess phase than the ota as a block. With v1 and vout each held by a 0 V source
 in turn (two decks run by hand, built from a model bench run's core deck at tt, code 20), the drawn
@@ -125,7 +125,7 @@ well (an estimate from those codes, not a run with a held code).
 
 en = 0 switches the analog off through the top level's kit buffer, without waiting for the
 clock: `bias` goes to vdda (every tail off), the common-mode and bias nodes of the otas, cmfbs
-and replica are clamped to a rail, the ladder is disconnected from vref. vdda draws 24.3 nA at
+and replica are clamped to a rail, the ladder is disconnected from vref. vdda draws 21.4 nA at
 ff_hot (CI, wake bench). The logic clears locked and its mode state asynchronously and keeps the
 held code on vccd; its clock is gated, so the locked or off logic draws only leakage (1.2 nW) and
 the clock gate's clock pin (0.41 uW at 16 MHz; stop clk in power-down to save it). The wake bench
@@ -150,8 +150,8 @@ the anti-alias budget of the ADC behind it must allow for:
 ![response](response.png)
 
 A warm wake with a 30 mV DC input (datasheet runs, extracted core; dotted: locked). At
-ss_cold the output overshoots to about 84 mV while the bias rises, 1.1 us after en, before it
-settles within 1% at 2.19 us:
+ss_cold the output overshoots to about 89 mV while the bias rises, 1.1 us after en, before it
+settles within 1% at 2.08 us:
 
 ![wake](wake.png)
 
@@ -179,11 +179,12 @@ The plots are drawn by docs/plots.py from the recorded runs (`make record-datash
 
 Printed by CI from signoff/pending; none is hidden here.
 
-- **fc_mismatch** is unmet: under mismatch at tt, 7 of 8 samples fall outside 5% (0.403 to 1.050
+- **fc_mismatch** is unmet: under mismatch at tt, 6 of 8 samples fall outside 5% (0.652 to 1.036
   MHz). The otas' small mirrors and common-mode sinks (held small by the 50 MHz mirror pole) give
   a 5% sigma between the replica's ota and the filter's and input offsets of tens of mV; three
   recorded attempts and their analysis are in docs/records.md.
 - Found in the recorded runs outside CI: Q and the replica's lock leave their 1% where the
-  capacitor corner runs against the transistors', A0 is 58.7 dB at ff, 1.62 V, 85 C, the DAC has
-  fewer than 4 spare codes at ff, 1.98 V, -40 C, and the core's common mode is lost in 3 of 30
-  mismatch samples.
+  capacitor corner runs against the transistors' (the whole circuit there locks inside the DAC's
+  range at 1.002 and 0.962 MHz), A0 is 58.7 dB at ff, 1.62 V, 85 C, one LSB of the DAC is up to
+  2.4% of fc at the low end of its range, and the core's common mode is lost in 3 of 30 mismatch
+  samples.

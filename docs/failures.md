@@ -399,6 +399,14 @@ Third build (the drawn core in every whole-circuit bench; runs named, extracted 
 - **the block simulations took 3.5 minutes**: a DC sweep of the ota ran through the bias chain's
   transient circuit and its drawn core in the same deck. Fix: the transient in its own deck
   (benches/model/bias_tran.sp): 1.5 to 2 minutes a corner.
+- **the rtl bench's offset case failed on the DAC with the new span** (`python3 -m meas.rtl` on
+  the typical corner's set copied from the CI run of commit 81b5d4c: 2 failures). At +1 mV the
+  reference's ramp at code 21 was -0.9983 mV, 1.7 uV from the lock condition's edge, and the
+  search held 20. Cause: the reference reaches each code from below by one step, the search from
+  above or below by up to 32, and the bias residue of the step (exp(-2.5 us / tau_bias), tau_bias
+  0.34 us) moves the ramp by more than that. Fix: the bench accepts the neighbour code inside a
+  tie band of 33 * exp(-2.5 us / tau_bias) of a code's step (0.02 here), stops when the band
+  passes 0.1, and tests/test_rtl.py checks that a neighbour outside the band fails.
 - **Icarus 13 (met while writing the benches)**: a `case` on a string compares widths and fails at
   run time (the parameter reader uses if/else), and `$isunknown` of a concatenation returns 1 for
   known bits (the rtl benches use a reduction XOR against 1'bx).

@@ -179,7 +179,7 @@ signoff/pending with its best figure.
    1.0-1.6% with fp far below 50 MHz.
 3. The design as it stands (degenerated W = 0.5 L = 0.5 mirrors, integrating cmfb, drawn core):
    ota copies sigma 5.0% over 30 seeds; replica lock against the core 0.719 to 1.059 MHz over 30
-   seeds; main 0.295 to 1.039 MHz at ss_cold (this page); the sign-off's 8 seeds at tt in the
+   seeds; main 0.624 to 1.055 MHz at ss_cold (this page); the sign-off's 8 seeds at tt in the
    README's results table.
 
 Analysis. The Gm of an ota copy follows the ratio of its NMOS mirrors. With the mirror's pole held
@@ -201,9 +201,11 @@ benches/model/iselp_model_rec.sv, the real-number model with its logic, in Icaru
 time). Every figure in this section comes from the model (model/iselp_model.sv), each run
 calibrating itself from reset and holding its code; the corners' parameter sets are
 tests/cases/model/iselp_{tt,ss_cold,ff_hot}.params (the model bench's fits at each corner's own
-temperature, with the DAC law's quadratic term). The figures come from each target's last run on
-the sources of this section, which wrote build/records/model_{thd,cal,spectrum}/summary.md (and
-build/records/model_temp/); each of those runs passed, with no miss. Earlier runs: the first try
+temperature, with the DAC law's quadratic term). The figures come from each target's last run,
+on the sets of the DAC before its span changed (N0 about 60 units of the model's law at tt); the
+sets now committed are those of the CI run in the README (N0 34 at tt), on which these targets
+have not been run. Those runs wrote build/records/model_{thd,cal,spectrum}/summary.md (and
+build/records/model_temp/); each passed, with no miss. Earlier runs: the first try
 of record-model-thd failed (the harness's compiled file was named relative to the run folder,
 which vvp does not start from; the folders are now absolute), and a run of record-model-cal with
 the DAC law still linear in the code missed model_match at tt, 85 C (3.66%; docs/failures.md).
@@ -313,13 +315,13 @@ ota side's charge (3.3 to 3.7% of C_R) is turned round at the chop, which leaves
 term, and the pairs' tanh adds a second-order rise of about (20 mV / VL)^2.
 
 **The transistor mismatch run misses, and the model reproduces only part of the reason.**
-fc_mismatch at tt gives 0.403 to 1.050 MHz with 7 of 8 outside (CI), and ss_cold reaches down to
-0.295 MHz (record-mismatch). The replica's lock against the core at one code has sigma 7.5% about
+fc_mismatch at tt gives 0.652 to 1.036 MHz with 6 of 8 outside (CI), and ss_cold reaches down to
+0.624 MHz (record-mismatch). The replica's lock against the core at one code has sigma 7.5% about
 a mean of 0.937 MHz (dr5). The model reproduces the part that comes from the ratio between ota
 copies: about 5% sigma, symmetric about the nominal, with a third of parts outside. It does not
 reproduce the mean's fall or the low tail (its lowest of 500 is 0.842 MHz), because its filter
 leaves out what causes them:
-- offsets in the filter's otas, which move a pair off centre and lower its Gm (ss_cold seed 5);
+- offsets in the filter's otas, which move a pair off centre and lower its Gm (ss_cold seed 5 on the DAC before its span changed, docs/failures.md);
 - the loss of common mode when a cmfb's sinks turn off;
 - any difference between OTA1 and OTA2, since one GmA stands for both (so no Q spread), and
   between pairs A and B (gmb_ratio is not drawn).
