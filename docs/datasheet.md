@@ -113,13 +113,12 @@ extraction's wiring on its inner nodes, and its pins driven as in the filter.
 ## Cutoff drift and when to call cal
 
 Once locked, the held code follows the bias resistor's temperature coefficient. A code held from
-one end of the temperature range to the other keeps fc within 4.7% (ff at 1.98 V: 0.953 MHz at 85 C
-after a lock at -40 C, 1.045 MHz at -40 C after a lock at 85 C; tt: 0.977 and 1.012 MHz; records,
-"The held code's drift over temperature", extracted core, on the DAC before its span changed). Inside the 5% of the row fc from end to
-end, but not inside 2%: raise cal after a temperature change of more than about half the range (60
-C) where 2% matters. The code also moves with the supply (ss, -40 C: code 34 at 1.62 V, 32 at 1.98
-V; records, WR-6), about 3% of Gm: a change of supply of more than half its range calls for cal as
-well (an estimate from those codes, not a run with a held code).
+one end of the temperature range to the other can leave fc outside the 5% of the row fc: at ff with
+the resistors and capacitors low and 1.98 V, a code locked at -40 C fails it at 85 C. Raise cal after
+a temperature change of more than about half the range (60 C), and after a smaller one where 2%
+matters. The code also moves with the supply (ss, -40 C: code 34 at 1.62 V, 32 at 1.98 V; records,
+WR-6), about 3% of Gm: a change of supply of more than half its range calls for cal as well (an
+estimate from those codes, not a run with a held code).
 
 ## Power-down
 

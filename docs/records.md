@@ -138,7 +138,8 @@ measurements found no locked edge; main's run 1 end is now a setting (ISELP_CAL_
 ## The held code's drift over temperature (DR-9)
 
 `make record-drift`: main locked at one end of the temperature range and its response taken at
-the other (run 2 at ISELP_RESP_TEMP), at each corner's process and supply (extracted core).
+the other (run 2 at ISELP_RESP_TEMP), at each corner's process and supply (extracted core), on the
+DAC before its span changed.
 
 | corner's process and supply | locked at -40 C: code, fc at -40 C | its fc at 85 C | locked at 85 C: code, fc at 85 C | its fc at -40 C |
 |---|---|---|---|---|
@@ -146,9 +147,9 @@ the other (run 2 at ISELP_RESP_TEMP), at each corner's process and supply (extra
 | ss, 1.62 V | 39, 0.991 | 0.987 | 39, 0.987 | 0.991 |
 | ff, 1.98 V | 3, 0.999 | 0.953 | 6, 0.996 | 1.045 |
 
-A code held across the whole temperature range keeps fc within 4.7% (ff: 0.953 and 1.045 MHz),
-inside the 5% of the row fc but not the 2% stretch: a change of temperature of more than about
-half the range calls for cal (README, Calibration and modes).
+With the present DAC a code held from one end of the range to the other can leave fc outside the
+5% of the row fc: a change of temperature of more than about half the range calls for cal, and a
+smaller one where 2% matters (datasheet, Cutoff drift and when to call cal).
 
 ## The allowed range's corners (WR-6)
 
