@@ -114,8 +114,9 @@ extraction's wiring on its inner nodes, and its pins driven as in the filter.
 
 Once locked, the held code follows the bias resistor's temperature coefficient. A code held from
 one end of the temperature range to the other can leave fc outside the 5% of the row fc: at ff with
-the resistors and capacitors low and 1.98 V, a code locked at -40 C fails it at 85 C. Raise cal after
-a temperature change of more than about half the range (60 C), and after a smaller one where 2%
+the resistors and capacitors low and 1.98 V, a code locked at -40 C fails it at 85 C (a run of the
+whole circuit with the extracted core, outside the recorded targets). Raise cal after a
+temperature change of more than about half the range (60 C), and after a smaller one where 2%
 matters. The code also moves with the supply (ss, -40 C: code 34 at 1.62 V, 32 at 1.98 V; records,
 WR-6), about 3% of Gm: a change of supply of more than half its range calls for cal as well (an
 estimate from those codes, not a run with a held code).
